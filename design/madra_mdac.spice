@@ -34,6 +34,16 @@ XRSTPP sump rstb fbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 
 XRSTNN sumn rst fbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRSTNP sumn rstb fbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* STRAY CANCELLATION
+* An open reset gate still couples its output end to the summing node (diffusion sidewalls,
+* contacts and straps), which scales the residue by C1/(C1 + Cf) and is not calibrated. A gate of
+* the same geometry, held off, couples the opposite output to the same summing node, so the two
+* strays cancel in the differential residue.
+XDUMPN sump vss fbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDUMPP sump vdd fbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDUMNN sumn vss fbp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDUMNP sumn vdd fbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * SAMPLING
 * 24/0.35 LVT gates, under 550 ohm from 0.5 to 1.3 V at ss, -40 C. They hold the bottom plates
 * firmly while the reset gate opens, which cut its input-dependent error by a third against
@@ -57,7 +67,7 @@ XAMPNP b1n ampb fbn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 * REFERENCE AND COMMON-MODE SELECTS
 * A switch to vrefp is a lone PMOS and a switch to vrefn a lone NMOS: each has at least 1.2 V of
 * gate drive at its reference, where the other polarity would be off. 4/0.35 LVT stays under
-* 1.6 kohm at ss, -40 C, so the 0.5 pF settles in about 1 ns.
+* 1.6 kohm at ss, -40 C, a time constant under 1 ns with the 0.5 pF.
 XC1RP b1p c1rb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC1RN b1n c1r vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPP b2p dpb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,10 +84,4 @@ XC1ZNP b1n c1zb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 XC2ZNN b2n c2z vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC2ZNP b2n c2zb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRING
-* Estimated wire loads, to be replaced by the extracted layout.
-CWSP sump vss 20f
-CWSN sumn vss 20f
-CWOP outp vss 30f
-CWON outn vss 30f
 .ends madra_mdac

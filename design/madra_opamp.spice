@@ -1,4 +1,11 @@
 .subckt madra_opamp inp inn outp outn vocm ibias vdd vss
+* UNIT COPIES
+* m= stays on the mirrors and current sources below. Their mismatch moves only the op-amp's
+* offset, which the unity-gain sampling phase stores on the capacitors and cancels, or its
+* currents by a few percent. ngspice gives all copies of one instance a single draw sized for one
+* unit, which overstates that spread and errs on the slow side in the settling samples. The
+* input pair and the common-mode pair, whose matching sets a figure, are separate instances.
+
 * BIAS
 * Two 2/1 units of 5 uA; every NMOS mirror is built of this unit so that narrow-width
 * effects cancel in the ratios.
@@ -95,8 +102,11 @@ XCSN outn cms sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 mult=1
 * Four units, 20 uA.
 XMCT ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 * Narrow LVT pair: low gm/Id sets the common-mode crossover near 20 MHz with the 3:1 mirror.
-XMC1 vcmfb cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 cref vocm ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each side is two 1/0.5 devices, drawn as a common-centroid quad.
+XMC1A vcmfb cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1B vcmfb cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2A cref vocm ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2B cref vocm ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Low-voltage cascode diode, so XM7PB sees the same drain voltage and mirrors it 3:1.
 XMCD xc vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCDC vcmfb vbpc xc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
