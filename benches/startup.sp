@@ -11,15 +11,15 @@ Xfast ib_fast_a ib_fast_b supply_fast 0 madra_bias
 Xslow ib_slow_a ib_slow_b supply_slow 0 madra_bias
 
 * OP-AMP BIAS INPUTS
-* Each output feeds a diode-connected 10/1 um NMOS, as the op-amp's ibias input does.
+* Each output feeds a diode of two 2/1 um NMOS, the op-amp's ibias input.
 Vmeter_fast_a ib_fast_a load_fast_a 0
 Vmeter_fast_b ib_fast_b load_fast_b 0
 Vmeter_slow_a ib_slow_a load_slow_a 0
 Vmeter_slow_b ib_slow_b load_slow_b 0
-Xload_fast_a load_fast_a load_fast_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xload_fast_b load_fast_b load_fast_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xload_slow_a load_slow_a load_slow_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xload_slow_b load_slow_b load_slow_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xload_fast_a load_fast_a load_fast_a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+Xload_fast_b load_fast_b load_fast_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+Xload_slow_a load_slow_a load_slow_a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+Xload_slow_b load_slow_b load_slow_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 
 .control
 set num_threads=1

@@ -66,8 +66,9 @@ XAMPNP b1n ampb fbn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 
 * REFERENCE AND COMMON-MODE SELECTS
 * A switch to vrefp is a lone PMOS and a switch to vrefn a lone NMOS: each has at least 1.2 V of
-* gate drive at its reference, where the other polarity would be off. 4/0.35 LVT stays under
-* 1.6 kohm at ss, -40 C, a time constant under 1 ns with the 0.5 pF.
+* gate drive at its reference, where the other polarity would be off. 4/0.35 LVT gives 1.7 kohm
+* (PMOS at 1.3 V) and 0.5 kohm (NMOS at 0.5 V) at ss, 1.71 V, -40 C, a time constant under 1 ns with
+* the 0.5 pF.
 XC1RP b1p c1rb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC1RN b1n c1r vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPP b2p dpb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

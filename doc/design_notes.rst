@@ -119,3 +119,35 @@ phase), and the change reaches the switches 0.4 to 0.5 ns after the edge, close 
 when the top-plate switch of that phase opens (0.5 ns at tt). The conversion bench
 passes at every corner, but the margin is small; it goes with the timing work on
 the final decision above.
+
+Strobes resolving just before the feedback opens
+------------------------------------------------
+
+The edge-order bench (``edges``: the whole converter for four clock cycles, the
+logic's outputs from kit inverters, three strobes at about 1 mV of overdrive) on
+the clock generator as it was gave a least strobe margin of 0.51 ns at tt and
+0.74 ns at ss_cold (``signoff sim signoff/madra.toml edges --corner tt`` and
+``--corner ss_cold`` on a copy of commit 25f2171 with the bench added). The worst
+was the extra decision: the strobe fires on the clock edge, the comparator parts
+its outputs by half the supply about 1.4 ns later at tt, and the late phase that
+opens stage B's feedback fell 1.65 ns after the edge (scratch run of the clock
+generator alone). The phases now follow the clock through two long-channel
+inverters (about 1.65 ns at tt) while the strobes stay on the clock itself. The
+least strobe margin is 2.2 ns at tt, 2.7 ns at ss_cold and 1.8 ns at ff_hot
+(same bench on the new netlists).
+
+Logic controls racing the top-plate switches
+--------------------------------------------
+
+The logic set stage A's sampling source (a_vin, a_cal_off, a_cal_err) on the
+falling edge that ends stage A's sampling phase, and its force pair on the rising
+edge that ends its amplify phase, so each change reached the stage 0.5 ns after an
+edge whose top-plate switch opened 0.6 ns after it (1.65 ns for the late phase).
+With the phases delayed as above, every such change would have arrived inside the
+phase it was meant to follow. Each control now changes on the other edge, half a
+period away from the top-plate edge of the phase it last served and more than 5 ns
+before the phase it serves next begins, and every switch it drives is gated by
+that phase. The input mux, the one control path that was not gated, now conducts
+only while its stage samples, so a change of the sampling source cannot kick the
+residue that the other stage is sampling. The least control margin is 6.1 ns at
+tt, 7.5 ns at ss_cold and 5.1 ns at ff_hot (edges bench).

@@ -62,17 +62,24 @@ class Dump:
     widths: dict = field(default_factory=dict)
     changes: dict = field(default_factory=dict)
 
-    def toggles(self, name):
-        """Transitions between 0 and 1 of each bit of a signal, most significant bit first."""
+    def toggles(self, name, window=None):
+        """Transitions between 0 and 1 of each bit of a signal, most significant bit first, inside
+        the window (start, end] of dump times when one is given."""
         counts = [0] * self.widths[name]
         previous = None
-        for _, bits in self.changes.get(name, []):
-            if previous is not None:
+        for time, bits in self.changes.get(name, []):
+            counted = window is None or window[0] < time <= window[1]
+            if previous is not None and counted:
                 for k, (old, new) in enumerate(zip(previous, bits)):
                     if old != new and old in "01" and new in "01":
                         counts[k] += 1
             previous = bits
         return counts
+
+    def units_per_ns(self):
+        number, unit = re.fullmatch(r"(1|10|100)([munpf]?s)", self.timescale).groups()
+        seconds = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[unit] * int(number)
+        return 1e-9 / seconds
 
 
 def read_vcd(path, scope=None, names=None):
@@ -176,9 +183,13 @@ def read_vcd(path, scope=None, names=None):
 
 
 # REPLAY
-def replay_bench(dump):
-    """Testbench that drives the synthesised logic with the input ports of a dump."""
-    events = sorted((time, name, bits) for name in INPUTS for time, bits in dump.changes[name])
+def replay_bench(dump, window=None):
+    """Testbench that drives the synthesised logic with the input ports of a dump, and dumps the
+    netlist's activity over the window (start, end) of dump times, or over the whole dump."""
+    start, end = window if window is not None else (dump.start, dump.end)
+    if not dump.start <= start < end <= dump.end:
+        raise PowerError(f"the window {start} to {end} lies outside the dump ({dump.start} to {dump.end})")
+    events = sorted((time, name, bits) for name in INPUTS for time, bits in dump.changes[name] if time <= end)
     lines = [f"`timescale {dump.timescale}/{dump.timescale}", "", f"module {REPLAY_TOP};", ""]
     for name in INPUTS:
         width = dump.widths[name]
@@ -187,20 +198,27 @@ def replay_bench(dump):
         width = dump.widths.get(name, 1)
         lines.append(f"  wire {f'[{width - 1}:0] ' if width > 1 else ''}{name};")
     lines += ["", "  madra_logic dut (" + ", ".join(f".{n}({n})" for n in INPUTS + OUTPUTS) + ");",
-              "", "  initial begin", '    $dumpfile("gate.vcd");', "    $dumpvars(0, dut);"]
+              "", "  initial begin", '    $dumpfile("gate.vcd");']
     now = dump.start
+    dumping = False
     for time, name, bits in events:
+        if not dumping and time > start:
+            lines.append(f"    {f'#{start - now} ' if start > now else ''}$dumpvars(0, dut);")
+            now, dumping = max(now, start), True
         delay = f"#{time - now} " if time > now else ""
         lines.append(f"    {delay}{name} = {len(bits)}'b{bits};")
         now = max(now, time)
-    lines += [f"    #{dump.end - now} $finish;", "  end", "", "endmodule", ""]
+    if not dumping:
+        lines.append(f"    {f'#{start - now} ' if start > now else ''}$dumpvars(0, dut);")
+        now = max(now, start)
+    lines += [f"    #{end - now} $finish;", "  end", "", "endmodule", ""]
     return "\n".join(lines)
 
 
-def check_replay(rtl, gate):
+def check_replay(rtl, gate, window=None):
     """The netlist must give every output the toggles that the logic gave it in the run."""
     for name in OUTPUTS:
-        if rtl.toggles(name) != gate.toggles(name):
+        if rtl.toggles(name, window) != gate.toggles(name, window):
             raise PowerError(f"the netlist does not reproduce the run on {name}")
 
 
@@ -239,10 +257,15 @@ def synthesize(build=None):
     return netlist
 
 
-def logic_power(vcd, scope=None, build=None):
-    """Power in watts of the synthesised logic, replaying the input ports of a VCD dump."""
+def logic_power(vcd, scope=None, build=None, window_ns=None):
+    """Power in watts of the synthesised logic, replaying the input ports of a VCD dump, averaged
+    over the window (start, end) in ns when one is given."""
     liberty, models = _kit()
     rtl_dump = read_vcd(vcd, scope, set(INPUTS) | set(OUTPUTS))
+    window = None
+    if window_ns is not None:
+        scale = rtl_dump.units_per_ns()
+        window = (round(window_ns[0] * scale), round(window_ns[1] * scale))
     netlist = synthesize(build)
     build = netlist.parent
     for stale in ("replay.vvp", "gate.vcd"):
@@ -252,12 +275,12 @@ def logic_power(vcd, scope=None, build=None):
                MADRA_CLOCK_NS=f"{CLOCK_NS:g}")
 
     bench = build / "replay.v"
-    bench.write_text(replay_bench(rtl_dump))
+    bench.write_text(replay_bench(rtl_dump, window))
     _run(["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-o", str(build / "replay.vvp"),
           str(bench), str(netlist)] + [str(m) for m in models], env, build / "replay_build.log")
     _run(["vvp", "-n", str(build / "replay.vvp")], env, build / "replay.log", cwd=build)
     gate_dump = read_vcd(build / "gate.vcd", f"{REPLAY_TOP}/dut", set(INPUTS) | set(OUTPUTS))
-    check_replay(rtl_dump, gate_dump)
+    check_replay(rtl_dump, gate_dump, window)
 
     report = _run(["sta", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], env, build / "power.log")
     annotated = re.search(r"^vcd\s+(\d+)\s*$", report, flags=re.MULTILINE)
@@ -275,6 +298,8 @@ def main(argv=None):
     parser.add_argument("vcd", type=Path, nargs="?", help="dump of a run with the madra_logic instance")
     parser.add_argument("--scope", help="VCD scope of the madra_logic instance (found when omitted)")
     parser.add_argument("--build", type=Path, help="build folder (default build/logic)")
+    parser.add_argument("--window-ns", type=float, nargs=2, metavar=("START", "END"),
+                        help="average over this stretch of the dump only, in ns")
     parser.add_argument("--synth-only", action="store_true", help="write the netlist and stop")
     args = parser.parse_args(argv)
     if args.vcd is None and not args.synth_only:
@@ -283,7 +308,7 @@ def main(argv=None):
         if args.synth_only:
             synthesize(args.build)
             return 0
-        watts = logic_power(args.vcd, args.scope, args.build)
+        watts = logic_power(args.vcd, args.scope, args.build, args.window_ns)
     except (PowerError, OSError) as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

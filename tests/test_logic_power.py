@@ -136,6 +136,39 @@ def test_replay_bench_delays(tmp_path):
     assert re.search(r"^    #400 \$finish;$", bench, flags=re.MULTILINE)
 
 
+def test_replay_bench_window(tmp_path):
+    dump = read_vcd(write_vcd(tmp_path / "run.vcd", known_changes()))
+    lines = replay_bench(dump, (150, 350)).splitlines()
+    body = lines[lines.index("  initial begin") + 2:lines.index("  end")]
+    # inputs before the window are still driven, the dump opens at 150 and the run ends at 350
+    assert body[0].strip().startswith("clk = ") or "= " in body[0]
+    opened = [k for k, line in enumerate(body) if "$dumpvars" in line]
+    assert len(opened) == 1
+    elapsed = 0
+    for line in body[:opened[0] + 1]:
+        match = re.match(r"\s*#(\d+)", line)
+        elapsed += int(match.group(1)) if match else 0
+    assert elapsed == 150
+    assert re.search(r"^    #\d+ \$finish;$", body[-1])
+    total = elapsed + sum(int(m) for m in re.findall(r"#(\d+)", "\n".join(body[opened[0] + 1:])))
+    assert total == 350
+
+
+@pytest.mark.parametrize("window", [(-50, 350), (150, 1500), (300, 200)])
+def test_replay_window_outside_the_dump_fails(tmp_path, window):
+    dump = read_vcd(write_vcd(tmp_path / "run.vcd", known_changes()))
+    with pytest.raises(PowerError):
+        replay_bench(dump, window)
+
+
+def test_toggles_in_a_window(tmp_path):
+    dump = read_vcd(write_vcd(tmp_path / "run.vcd", known_changes()))
+    whole = dump.toggles("clk")
+    assert sum(whole) > sum(dump.toggles("clk", (150, 250)))
+    assert dump.toggles("clk", (dump.start, dump.end)) == whole
+    assert dump.units_per_ns() == pytest.approx(1000)
+
+
 def test_replay_mismatch_fails(tmp_path):
     rtl = read_vcd(write_vcd(tmp_path / "rtl.vcd", known_changes()))
     gate_changes = known_changes()

@@ -54,8 +54,15 @@ def test_rms_difference():
 # POWER
 def test_supply_power_sign_and_scale():
     assert power.supply_power_mw(1.8, -1e-3) == pytest.approx(1.8)
+    assert power.supply_power_mw(1.71, -2e-3) == pytest.approx(3.42)
     with pytest.raises(ValueError):
         power.supply_power_mw(1.8, 1e-3)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-9, -0.5e-6])
+def test_supply_power_refuses_a_reading_that_is_no_load(current):
+    with pytest.raises(ValueError):
+        power.supply_power_mw(1.8, current)
 
 
 def test_total_power_adds_the_logic_share():
