@@ -119,3 +119,93 @@ phase), and the change reaches the switches 0.4 to 0.5 ns after the edge, close 
 when the top-plate switch of that phase opens (0.5 ns at tt). The conversion bench
 passes at every corner, but the margin is small; it goes with the timing work on
 the final decision above.
+
+Reset release and cal_start reached the state flops directly
+------------------------------------------------------------
+
+Every flop of the logic took rst_n as its asynchronous reset, and cal_start entered
+the step logic with no flop in between. A release of rst_n inside the recovery window
+of a rising edge with cal_start high can leave part of the flops in SETUP and part in
+reset, so calibration runs with k = 0 and cal_busy never rises. The conversion bench
+avoided this only by placing both controls a quarter period from the clock edges.
+
+rst_n still clears every flop at once, but each edge domain is now released by a
+two-flop synchroniser of its own, and cal_start passes two rising-edge flops. Rising
+edges are counted from the release (edge 1 is the first after rst_n rises) or from
+edge 0, the first that samples cal_start high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - rising edge
+   * - rising-edge logic leaves reset
+     - 2 after the release
+   * - first edge that can sample cal_start
+     - 3 after the release
+   * - calibration starts, cal_busy rises
+     - 2
+   * - first normal conversion samples vin
+     - 3 + 35 * 2^k
+   * - first code valid
+     - 9 + 35 * 2^k
+
+The falling-edge logic leaves reset on the second falling edge after rst_n rises,
+before calibration can start. With k = 0 the first code now comes 44 rising edges
+after the edge that samples cal_start, two more than before.
+
+avg_log2 is sampled beside cal_start. On a scratch copy that read it on the edge
+that leaves IDLE instead, the averaging case of the converter testbench failed,
+because that testbench holds avg_log2 for one period only.
+
+A zero-delay simulation cannot show a recovery violation, so two kinds of test
+cover the synchronisers. The Icarus testbench tb_start runs 52 calibrations with
+the stage model, releasing rst_n or raising cal_start at sixteen phases of the
+period, at 50 ps and 1 ps on either side of both edges and exactly on them, with k
+from 0 to 3. Every case passed: cal_busy rose on the predicted edge and stayed high
+for 2 + 35 * 2^k rising edges, the ratio errors and offset matched the model's
+reference, six codes followed, no output was unknown, and no state appeared with a
+step out of IDLE but without cal_busy or the requested k. A second test reads the
+generic Yosys netlist and checks that rst_n reaches only the reset pins of the four
+synchroniser flops and cal_start only the first flop of its pair. A release exactly
+on an edge was taken by that edge in Icarus, so the testbench accepts either edge
+there. Its first run reported unknown outputs in the first case, because rst_n was
+initialised low and no flop saw a falling edge; it now asserts rst_n at 1 ns.
+
+The conversion bench now releases rst_n at 0.7 us, during the supply ramp, with
+cal_start high from 0.5 us. The logic in d_cosim draws nothing from the ramping
+supply and its outputs stay low until calibration, so calibration still starts at
+2.4 us, and the record keeps its 41.4 us.
+
+Conversion figure at its own floor
+----------------------------------
+
+error_lsb is 0.401 LSB at every corner, which an ideal quantizer with the
+measured 0.09 % gain error also scores on the twelve inputs, so the figure could
+not show an error below about 0.5 LSB. The logic's calibrated sum before the floor
+is now logged with each code, and the conversion bench prints
+unquantized_error_lsb, its largest distance from the best line. In a ``signoff sim``
+run of the conversion bench at tt (no mismatch samples) it is 0.131 LSB, with
+error_lsb 0.401 and the twelve codes and decisions equal to those of the run before
+the synchronisers.
+
+The measured r10 values of that run differ from the earlier run's by up to 1.0 mV,
+although the converter sees the same stimulus from 2.4 us on. The earlier deck rerun
+with one extra, unconnected source stepping at 0.5 and 0.7 us moved them by up to
+0.5 mV with the same codes, so the change comes from the solver's time steps. r10
+carries 512 times an error at the input, so 1 mV there is 2 uV at the input.
+
+Bench timing that no test guarded
+---------------------------------
+
+Measuring r10 one conversion early, or halving a scaling of the co-simulation log,
+left every test passing. The known-answer tests now run the wrapper and the stage
+model in Icarus with the bench deck's own clock, rst_n, cal_start and input sources,
+and check that each r10 instant of the deck falls in the half-cycle where stage B
+holds r10 of that very conversion, that each input holds its value over its
+conversion's sampling phase, that every code is found at its scheduled start, and
+that the logged ratio errors and offset agree with stage errors set in the model.
+Each test failed on scratch copies with r10 one conversion early or late or half a
+period early, with the old calibration latency, with the input steps one conversion
+late, with a record one period shorter, and with a factor of two in any scaling of
+the log.

@@ -22,7 +22,6 @@ INPUTS_V = [-0.78, -0.70, -0.62, -0.47, -0.31, -0.13, 0.04, 0.22, 0.39, 0.63, 0.
 
 # BENCH TIMING
 SUPPLY_RAMP_S = 1e-6
-RESET_RELEASE_S = 2.1e-6      # a quarter period after a rising edge: the reset is asynchronous
 SOURCE_OHM = 100.0            # each input leg
 SOURCE_EDGE_S = 5e-9
 CLOCK_EDGE_S = 0.5e-9
@@ -31,8 +30,19 @@ REFERENCE_OHM = 50.0
 SUPPLY_OHM = 0.2
 AVERAGES_LOG2 = 0             # one average on noiseless transistors
 
-# first normal conversion, in rising edges after the one that first sees cal_start
-CALIBRATION_EDGES = 1 + 35 * 2 ** AVERAGES_LOG2
+# The logic synchronises rst_n and cal_start, so both may change at any phase. The logic in
+# d_cosim draws nothing from the ramping supply, and its outputs stay low until calibration
+# starts, so its reset ends during the ramp. cal_start rises in reset and stays high.
+RESET_RELEASE_S = 0.7e-6
+CAL_START_S = 0.5e-6
+CONTROL_EDGE_S = 1e-9
+EDGE_MARGIN_S = 5e-9          # closer to a rising edge, the edge that takes a control is unknown
+
+# rising edges from the rst_n release to the first that samples cal_start, and from that edge
+# to the first normal conversion
+RESET_EDGES = 3
+CALIBRATION_EDGES = 3 + 35 * 2 ** AVERAGES_LOG2
+CONVERSION_PERIODS = 5
 
 DIGITAL_IN = ["clk", "rst_n", "cal_start", "k3", "k2", "k1", "k0", "a_hi", "a_lo", "b_hi", "b_lo", "x_hi", "x_lo"]
 DIGITAL_OUT = ["a_vin", "a_calo", "a_cale", "a_fen", "a_fval", "b_calo", "b_cale", "b_fen", "b_fval",
@@ -44,20 +54,30 @@ class Schedule:
     """Bench times, from the clock period; rising edges fall on whole periods."""
     period: float
 
-    @property
-    def cal_start_rise(self):
-        return (math.floor(RESET_RELEASE_S / self.period) + 0.75) * self.period
+    def rising_edge_after(self, time):
+        """Index of the first rising edge after a control that changes at time."""
+        edge = math.floor(time / self.period) + 1
+        if min(time - (edge - 1) * self.period, edge * self.period - time) < EDGE_MARGIN_S + CONTROL_EDGE_S:
+            raise ValueError(f"a control at {time:.4g} s is too close to a rising edge")
+        return edge
 
     @property
-    def cal_seen_edge(self):
-        return math.ceil(self.cal_start_rise / self.period)
+    def cal_sample_edge(self):
+        """The first rising edge that samples cal_start high."""
+        return max(self.rising_edge_after(RESET_RELEASE_S) + RESET_EDGES - 1, self.rising_edge_after(CAL_START_S))
 
     def start(self, index):
-        return (self.cal_seen_edge + CALIBRATION_EDGES + 5 * index) * self.period
+        """Rising edge that opens the sampling phase of conversion index."""
+        return (self.cal_sample_edge + CALIBRATION_EDGES + CONVERSION_PERIODS * index) * self.period
+
+    def r10(self, index):
+        # Stage B amplifies r10 from the rising edge five periods after the start to the falling
+        # edge that strobes d11; the residue is read 1 ns before that edge.
+        return self.start(index) + (CONVERSION_PERIODS + 0.5) * self.period - 1e-9
 
     @property
     def end(self):
-        # the last conversion is logged once its d11 is known, six edges after its start
+        # the last code is loaded six periods after its conversion starts
         return self.start(len(INPUTS_V) - 1) + 6.5 * self.period
 
 
@@ -77,8 +97,7 @@ def input_points(schedule, common_mode, sign):
 
 def deck(schedule, header, netlist, vdd, common_mode):
     period = schedule.period
-    start, stop = schedule.start(0), schedule.start(len(INPUTS_V) - 1) + 5 * period
-    cal_rise = schedule.cal_start_rise
+    start, stop = schedule.start(0), schedule.start(len(INPUTS_V) - 1) + CONVERSION_PERIODS * period
     lines = ["madra conversion", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "design" / "madra_stage.spice"}"', f'.include "{ROOT / "design" / "madra_adc.spice"}"', ""]
 
@@ -95,8 +114,8 @@ def deck(schedule, header, netlist, vdd, common_mode):
               f"Vinn vinn_src 0 {pwl(input_points(schedule, common_mode, -1))}", f"Rinn vinn_src vinn {SOURCE_OHM}", ""]
 
     lines += ["* LOGIC CONTROLS FROM THE BENCH",
-              f"Vrst rst_n 0 {pwl([(0, 0), (RESET_RELEASE_S, 0), (RESET_RELEASE_S + 1e-9, vdd)])}",
-              f"Vcal cal_start 0 {pwl([(0, 0), (cal_rise, 0), (cal_rise + 1e-9, vdd), (cal_rise + period, vdd), (cal_rise + period + 1e-9, 0)])}",
+              f"Vrst rst_n 0 {pwl([(0, 0), (RESET_RELEASE_S, 0), (RESET_RELEASE_S + CONTROL_EDGE_S, vdd)])}",
+              f"Vcal cal_start 0 {pwl([(0, 0), (CAL_START_S, 0), (CAL_START_S + CONTROL_EDGE_S, vdd)])}",
               "Vk k0 0 0", "Rk1 k0 k1 1", "Rk2 k0 k2 1", "Rk3 k0 k3 1", ""]
 
     digital_in = " ".join(f"d_{name}" for name in DIGITAL_IN)
@@ -122,11 +141,27 @@ def deck(schedule, header, netlist, vdd, common_mode):
               f".meas tran supply_current avg vsup#branch from={start:.6g} to={stop:.6g}",
               f".meas tran reference_v avg par('v(vrefp)-v(vrefn)') from={start:.6g} to={stop:.6g}"]
     for index in range(len(INPUTS_V)):
-        when = schedule.start(index + 1) + period / 2 - 1e-9
-        lines.append(f".meas tran r10_{index:02d} find par('v(xadc.outp_b)-v(xadc.outn_b)') at={when:.6g}")
+        lines.append(f".meas tran r10_{index:02d} find par('v(xadc.outp_b)-v(xadc.outn_b)') at={schedule.r10(index):.6g}")
     # KLU halves the run time of this circuit; no .noise runs in this deck
     lines += ["", ".option klu", f".tran 0.5n {schedule.end:.6g} 0 5n uic", ".end", ""]
     return "\n".join(lines)
+
+
+def logged_conversions(log, schedule):
+    """The bench's conversions in the logic log, each tied to its scheduled start."""
+    expected = [schedule.start(index) for index in range(len(INPUTS_V))]
+    starts = [time * 1e-9 for time in log.starts]
+    if len(starts) < len(expected) or any(abs(seen - want) > 2e-9 for seen, want in zip(starts, expected)):
+        raise ngspice.SimulationError(f"conversions started at {starts[:3]}..., not at {expected[:3]}...")
+
+    # a code is loaded on the rising edge six periods after its conversion's start
+    found = []
+    for want in expected:
+        codes = [entry for entry in log.conversions if abs(entry.time_ns * 1e-9 - want - 6 * schedule.period) < 2e-9]
+        if len(codes) != 1:
+            raise ngspice.SimulationError(f"{len(codes)} codes logged for the conversion started at {want:.4g} s")
+        found += codes
+    return found
 
 
 def logic_power_mw(folder):
@@ -161,18 +196,14 @@ def main():
     log = logiclog.read(folder / "madra_logic.log")
     if log.ratio_error_a is None:
         raise ngspice.SimulationError("the logic never finished its calibration")
-    expected = [schedule.start(index) for index in range(len(INPUTS_V))]
-    starts = [time * 1e-9 for time in log.starts if time * 1e-9 > expected[0] - schedule.period / 4]
-    if len(starts) < len(expected) or any(abs(seen - want) > 2e-9 for seen, want in zip(starts, expected)):
-        raise ngspice.SimulationError(f"conversions started at {starts[:3]}..., not at {expected[:3]}...")
-    conversions = [entry for entry in log.conversions if entry.time_ns * 1e-9 > expected[0]][:len(INPUTS_V)]
-    if len(conversions) < len(INPUTS_V):
-        raise ngspice.SimulationError(f"only {len(conversions)} of {len(INPUTS_V)} conversions were logged")
+    conversions = logged_conversions(log, schedule)
     codes = [entry.code for entry in conversions]
+    unquantized = [entry.unquantized_lsb for entry in conversions]
     with open(folder / "codes.csv", "w") as table:
-        table.write("input_v,code,d1,d2,d3,d4,d5,d6,d7,d8,d9,d10,d11,r10_v\n")
+        table.write("input_v,code,unquantized_lsb,d1,d2,d3,d4,d5,d6,d7,d8,d9,d10,d11,r10_v\n")
         for index, (value, entry) in enumerate(zip(INPUTS_V, conversions)):
-            table.write(f"{value},{entry.code}," + ",".join(map(str, entry.decisions)) + f",{values[f'r10_{index:02d}']:.5f}\n")
+            table.write(f"{value},{entry.code},{entry.unquantized_lsb:.6f}," + ",".join(map(str, entry.decisions))
+                        + f",{values[f'r10_{index:02d}']:.5f}\n")
 
     # FIGURES
     residues = [values[f"r10_{index:02d}"] for index in range(len(INPUTS_V))]
@@ -181,6 +212,7 @@ def main():
     logic_mw = logic_power_mw(folder)
     gain, _ = linearity.best_line(INPUTS_V, codes)
     print(f"error_lsb = {linearity.line_error_lsb(INPUTS_V, codes):.4f}")
+    print(f"unquantized_error_lsb = {linearity.line_error_lsb(INPUTS_V, unquantized):.4f}")
     print(f"power_mw = {power.total_power_mw(supply_mw, logic_mw):.4f}")
     print(f"power_supply_mw = {supply_mw:.4f}")
     print(f"power_logic_mw = {logic_mw:.4f}")

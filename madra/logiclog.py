@@ -1,5 +1,6 @@
 """Reader of the text log that the logic writes during a co-simulation."""
 
+import math
 from dataclasses import dataclass, field
 
 
@@ -8,6 +9,7 @@ class Conversion:
     time_ns: float
     code: int
     decisions: list
+    unquantized_lsb: float
 
 
 @dataclass
@@ -17,6 +19,13 @@ class LogicLog:
     ratio_error_a: float = None
     ratio_error_b: float = None
     offset_lsb: float = None
+
+
+def finite(word):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {word}")
+    return value
 
 
 def read(path):
@@ -32,17 +41,20 @@ def read(path):
             continue
         try:
             if words[0] == "start" and len(words) == 2:
-                log.starts.append(float(words[1]))
-            elif words[0] == "code" and len(words) == 14:
-                decisions = [int(word) for word in words[3:]]
+                log.starts.append(finite(words[1]))
+            elif words[0] == "code" and len(words) == 16 and words[14] == "unquantized":
+                decisions = [int(word) for word in words[3:14]]
                 if any(d not in (-1, 0, 1) for d in decisions):
                     raise ValueError("a decision is not -1, 0 or 1")
                 code = int(words[2])
                 if not 0 <= code <= 1023:
                     raise ValueError("code out of range")
-                log.conversions.append(Conversion(float(words[1]), code, decisions))
+                unquantized = finite(words[15])
+                if code != min(max(math.floor(unquantized), 0), 1023):
+                    raise ValueError("the code is not the floor of its unquantized level")
+                log.conversions.append(Conversion(finite(words[1]), code, decisions, unquantized))
             elif words[0] == "cal" and len(words) == 7 and words[1::2] == ["a_a", "a_b", "offset_lsb"]:
-                log.ratio_error_a, log.ratio_error_b, log.offset_lsb = (float(word) for word in words[2::2])
+                log.ratio_error_a, log.ratio_error_b, log.offset_lsb = (finite(word) for word in words[2::2])
             else:
                 raise ValueError("unknown line")
         except ValueError as error:

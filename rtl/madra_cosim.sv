@@ -29,8 +29,11 @@ module madra_cosim (
 
   // LOG
   // Decisions are filed by their place in the schedule: d_j is taken on the edge j half-cycles
-  // after the conversion starts and captured one edge later, d11 from the extra latch.
+  // after the conversion starts and captured one edge later, d11 from the extra latch. Each code
+  // also carries its unquantized level (code plus fraction, in LSB), taken from the logic's sum
+  // as the edge that loads the code arrives, because the sum moves on after that edge.
   integer log_file;
+  real    unquantized;
   integer decision [0:3][1:11];
   integer age [0:3];
   integer opened = 0;
@@ -47,6 +50,9 @@ module madra_cosim (
   function automatic integer decision_value(input logic hi, input logic lo);
     return hi ? 1 : (lo ? 0 : -1);
   endfunction
+
+  always @(posedge clk)
+    unquantized = 512.0 + core.result / 32768.0;
 
   always @(clk) begin
     for (int s = 0; s < 4; s++) begin
@@ -81,7 +87,7 @@ module madra_cosim (
     $fwrite(log_file, "code %0.3f %0d", $realtime / 1000.0, code);
     for (int j = 1; j <= 11; j++)
       $fwrite(log_file, " %0d", decision[s][j]);
-    $fwrite(log_file, "\n");
+    $fwrite(log_file, " unquantized %.6f\n", unquantized);
     $fflush(log_file);
     age[s] = -1;
     logged = logged + 1;

@@ -38,8 +38,8 @@ module madra_logic (
   localparam logic signed [31:0] ONE = 32'sd1 <<< FRAC;
 
   // STEPS
-  // The first normal conversion starts (samples vin) on rising edge 1 + 35 * 2^k, counted
-  // from the rising edge that sees cal_start, edge 0.
+  // The first normal conversion starts (samples vin) on rising edge 3 + 35 * 2^k, counted
+  // from the rising edge that first samples cal_start high, edge 0. Edge 2 leaves IDLE.
   localparam logic [2:0] IDLE   = 3'd0;
   localparam logic [2:0] SETUP  = 3'd1;
   localparam logic [2:0] A_OFF  = 3'd2;
@@ -87,6 +87,46 @@ module madra_logic (
     return level[9:0];
   endfunction
 
+  // RESET AND START SYNCHRONISERS
+  // rst_n clears every flop at once and is released through two flops in each edge domain, so
+  // no other flop leaves reset inside its recovery window. cal_start passes two rising-edge flops,
+  // and the third rising edge after rst_n rises is the first that can sample it. avg_log2 must be
+  // steady while cal_start rises, and it is sampled beside it.
+  logic [1:0] rise_reset_sync, fall_reset_sync, start_sync;
+  logic [3:0] average_sampled, average_seen;
+  logic       rise_rst_n, fall_rst_n, start_seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rise_reset_sync <= '0;
+    else
+      rise_reset_sync <= {rise_reset_sync[0], 1'b1};
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      fall_reset_sync <= '0;
+    else
+      fall_reset_sync <= {fall_reset_sync[0], 1'b1};
+  end
+
+  assign rise_rst_n = rise_reset_sync[1];
+  assign fall_rst_n = fall_reset_sync[1];
+
+  always_ff @(posedge clk or negedge rise_rst_n) begin
+    if (!rise_rst_n) begin
+      start_sync <= '0;
+      average_sampled <= '0;
+      average_seen <= '0;
+    end else begin
+      start_sync <= {start_sync[0], cal_start};
+      average_sampled <= avg_log2;
+      average_seen <= average_sampled;
+    end
+  end
+
+  assign start_seen = start_sync[1];
+
   // SEQUENCE STATE
   logic [2:0]  step;
   logic [15:0] rep;
@@ -121,7 +161,7 @@ module madra_logic (
     next_step = following_step;
     next_rep = following_rep;
     next_cycle = following_cycle;
-    if (step == IDLE && cal_start)
+    if (step == IDLE && start_seen)
       next_step = SETUP;
   end
 
@@ -218,7 +258,7 @@ module madra_logic (
   logic signed [WIDE-1:0] acc_rise, acc_fall;
   logic signed [WIDE-1:0] a_term, b_term, x_term;
   logic signed [WIDE-1:0] rise_partial, rise_total, fall_partial, fall_total;
-  logic signed [WIDE-1:0] offset_wide;
+  logic signed [WIDE-1:0] offset_wide, result;
   logic signed [WIDE+9:0] rise_scaled, fall_scaled;
 
   assign a_term = a_tag_valid ? signed_term(a_hi, a_lo, a_tag_owner == A_ERR || a_tag_owner == B_ERR, a_weight) : '0;
@@ -229,14 +269,15 @@ module madra_logic (
   assign fall_partial = acc_fall + b_term;
   assign fall_total = fall_partial + acc_rise;
   assign offset_wide = offset;
+  assign result = rise_total - offset_wide;  // a code before its floor, also read by the co-simulation log
 
   // Calibration sums move to 24 fraction bits before the average is taken.
   assign rise_scaled = is_normal(x_tag_owner) ? (WIDE+10)'(rise_total) : (WIDE+10)'(rise_total) <<< (FRAC - CAL_FRAC);
   assign fall_scaled = (WIDE+10)'(fall_total) <<< (FRAC - CAL_FRAC);
 
   // RISING EDGE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rise_rst_n) begin
+    if (!rise_rst_n) begin
       step <= IDLE;
       rep <= '0;
       cycle <= '0;
@@ -271,8 +312,8 @@ module madra_logic (
       cycle <= next_cycle;
 
       // calibration starts from idle only
-      if (step == IDLE && cal_start) begin
-        average_log2 <= avg_log2;
+      if (step == IDLE && start_seen) begin
+        average_log2 <= average_seen;
         cal_busy <= 1'b1;
       end
 
@@ -303,7 +344,7 @@ module madra_logic (
       if (x_tag_close) begin
         case (x_tag_owner)
           RUN: begin
-            code <= coded(rise_total - offset_wide);
+            code <= coded(result);
             valid <= 1'b1;
           end
           OFFSET: begin
@@ -318,8 +359,8 @@ module madra_logic (
   end
 
   // FALLING EDGE
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge fall_rst_n) begin
+    if (!fall_rst_n) begin
       a_vin <= 1'b0;
       a_cal_off <= 1'b0;
       a_cal_err <= 1'b0;

@@ -90,16 +90,28 @@ def test_disagreements_refuse_garbage():
 # LOGIC LOG
 def test_logic_log_reads_every_kind_of_line(tmp_path):
     path = tmp_path / "madra_logic.log"
-    path.write_text("start 1000\ncode 3000.5 700 1 0 -1 1 0 0 1 -1 0 1 1\ncal a_a 0.0031 a_b -0.0012 offset_lsb -0.75\n")
+    path.write_text("start 1000\ncode 3000.5 700 1 0 -1 1 0 0 1 -1 0 1 1 unquantized 700.250000\n"
+                    "code 3002.5 0 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 unquantized -1.5\n"
+                    "cal a_a 0.0031 a_b -0.0012 offset_lsb -0.75\n")
     log = logiclog.read(path)
     assert log.starts == [1000.0]
     assert log.conversions[0].code == 700
     assert log.conversions[0].decisions == [1, 0, -1, 1, 0, 0, 1, -1, 0, 1, 1]
+    assert log.conversions[0].unquantized_lsb == 700.25
+    assert log.conversions[1].unquantized_lsb == -1.5
     assert (log.ratio_error_a, log.ratio_error_b, log.offset_lsb) == (0.0031, -0.0012, -0.75)
 
 
-@pytest.mark.parametrize("text", ["code 1 700 1 0\n", "code 1 1024 1 0 -1 1 0 0 1 -1 0 1 1\n", "code 1 7 2 0 -1 1 0 0 1 -1 0 1 1\n",
-                                  "start\n", "cal a_a x a_b 0 offset_lsb 0\n", "hello 1\n"])
+DECISIONS = "1 0 -1 1 0 0 1 -1 0 1 1"
+
+
+@pytest.mark.parametrize("text", ["code 1 700 1 0\n", f"code 1 1024 {DECISIONS} unquantized 1024.5\n",
+                                  "code 1 7 2 0 -1 1 0 0 1 -1 0 1 1 unquantized 7.0\n",
+                                  f"code 1 700 {DECISIONS}\n", f"code 1 700 {DECISIONS} unquantized\n",
+                                  f"code 1 700 {DECISIONS} level 700.5\n", f"code 1 700 {DECISIONS} unquantized 701.0\n",
+                                  f"code 1 700 {DECISIONS} unquantized 699.999\n", f"code 1 700 {DECISIONS} unquantized nan\n",
+                                  f"code 1 700 {DECISIONS} unquantized 700.5 1\n", "start\n", "start inf\n",
+                                  "cal a_a x a_b 0 offset_lsb 0\n", "hello 1\n"])
 def test_logic_log_refuses_garbled_lines(tmp_path, text):
     path = tmp_path / "madra_logic.log"
     path.write_text(text)

@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -63,6 +64,73 @@ def test_reset(tmp_path):
     text = run_bench(program)
     assert figure(text, "reset_unknowns") == 0, text
     assert figure(text, "failures") == 0, text
+
+
+@pytest.mark.parametrize("group", ["release", "start"])
+def test_reset_release_and_start_at_every_phase(tmp_path, group):
+    program = compile_bench(tmp_path, "tb_start",
+                            [BENCHES / "tb_start.sv", BENCHES / "madra_stage_model.sv", LOGIC])
+    text = run_bench(program, f"+group={group}")
+    assert figure(text, "failures") == 0, text
+    assert figure(text, "cases") == 26, text
+    assert len(re.findall(r"^\w+ case \d+ .*: busy on edge \d+ for \d+ edges, 6 codes, +ok$", text,
+                          flags=re.MULTILINE)) == 26, text
+
+
+def generic_netlist(folder):
+    """Flops and their pins in Yosys's generic mapping of the logic."""
+    path = folder / "logic.json"
+    result = subprocess.run(["yosys", "-q", "-p", f"read_slang {LOGIC}; synth -top madra_logic -flatten; "
+                             f"write_json {path}"], capture_output=True, text=True, cwd=folder, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    module = json.loads(path.read_text())["modules"]["madra_logic"]
+    ports = {name: port["bits"] for name, port in module["ports"].items()}
+    return ports, module["cells"]
+
+
+def test_reset_and_start_enter_through_synchronisers(tmp_path):
+    # A zero-delay simulation cannot show a recovery violation, so the netlist is checked for
+    # flops that see rst_n or cal_start directly.
+    ports, cells = generic_netlist(tmp_path)
+    [clock], [reset], [start] = ports["clk"], ports["rst_n"], ports["cal_start"]
+    flops = {name: cell for name, cell in cells.items() if cell["type"].startswith(("$_DFF_", "$_DFFE_"))}
+    assert len(flops) > 200
+    for name, cell in flops.items():
+        # either clock edge, an active-low reset to zero
+        assert cell["type"].split("_")[2][:3] in ("PN0", "NN0"), name
+        assert cell["connections"]["C"] == [clock], name
+
+    def rising(cell):
+        return cell["type"].split("_")[2][0] == "P"
+
+    def readers(bit):
+        return [(name, pin) for name, cell in cells.items() for pin, bits in cell["connections"].items()
+                if bit in bits and cell["port_directions"][pin] == "input"]
+
+    # rst_n clears two flops in each domain and nothing else
+    seen = readers(reset)
+    assert {pin for _, pin in seen} == {"R"}
+    assert sorted(rising(flops[name]) for name, _ in seen) == [False, False, True, True]
+
+    # each domain's first flop feeds the second, whose output resets the rest of its domain
+    released = {}
+    for name, _ in seen:
+        [output] = flops[name]["connections"]["Q"]
+        loads = readers(output)
+        if all(pin == "D" for _, pin in loads):
+            [(second, _)] = loads
+            assert flops[second]["connections"]["R"] == [reset]
+            released[rising(flops[name])] = flops[second]["connections"]["Q"][0]
+    assert set(released) == {False, True}
+    for name, cell in flops.items():
+        if cell["connections"]["R"] != [reset]:
+            assert cell["connections"]["R"] == [released[rising(cell)]], name
+
+    # cal_start passes two rising-edge flops before any logic
+    [(first, pin)] = readers(start)
+    assert pin == "D" and rising(flops[first])
+    [(second, pin)] = readers(flops[first]["connections"]["Q"][0])
+    assert pin == "D" and rising(flops[second])
 
 
 def test_synthesis_has_no_latch(tmp_path):

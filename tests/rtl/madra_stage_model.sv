@@ -52,6 +52,9 @@ module madra_stage_model (
   integer decision [0:MAX_CONVERSIONS-1][1:15];
   integer kind [0:MAX_CONVERSIONS-1];
   real    input_value [0:MAX_CONVERSIONS-1];
+  realtime sampled_at [0:MAX_CONVERSIONS-1];     // end of stage A's sampling phase
+  realtime r10_from [0:MAX_CONVERSIONS-1];       // stage B amplifying r10 from here
+  realtime r10_until [0:MAX_CONVERSIONS-1];      // to the extra strobe
   integer normal_id [0:MAX_CONVERSIONS-1];
   integer conversions = 0;
   integer normals = 0;
@@ -90,6 +93,9 @@ module madra_stage_model (
       decision[id][j] = UNSET;
     kind[id] = conversion_kind;
     input_value[id] = value;
+    sampled_at[id] = $realtime;
+    r10_from[id] = -1.0;
+    r10_until[id] = -1.0;
     if (conversion_kind == NORMAL) begin
       normal_id[normals] = id;
       normals = normals + 1;
@@ -135,6 +141,8 @@ module madra_stage_model (
     b_out = b_c1 + (1.0 + error_b) * b_c2 - (1.0 + error_b) * dac + offset_b;
     b_out_id = b_id;
     b_out_index = b_index + 1;
+    if (b_out_id >= 0 && b_out_index == 11)
+      r10_from[b_out_id] = $realtime;
   end
 
   // STAGE A: extra strobe of B, then A's strobe and amplify at the falling edge
@@ -145,6 +153,8 @@ module madra_stage_model (
     if (final_latched) begin
       d = decide(b_out, 0.25 + shift_hi_b, -0.25 + shift_lo_b);
       file_decision(b_out_id, b_out_index, d);
+      if (b_out_id >= 0 && b_out_index == 11)
+        r10_until[b_out_id] = $realtime;
       x_hi <= #(latch_delay) d == 1;
       x_lo <= #(latch_delay) d >= 0;
       if (reload_b) begin
@@ -189,6 +199,17 @@ module madra_stage_model (
     a_out_id = a_id;
     a_out_index = a_index + 1;
   end
+
+  // Records start again, for a testbench that resets the logic between cases.
+  task automatic restart;
+    conversions = 0;
+    normals = 0;
+    b_calibrated = 1'b0;
+    a_id = -1;
+    a_out_id = -1;
+    b_id = -1;
+    b_out_id = -1;
+  endtask
 
   // REFERENCE
   function automatic integer missing(input integer id, input integer first, input integer last);

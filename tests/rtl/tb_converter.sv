@@ -238,8 +238,8 @@ module tb_converter;
       rising_edge = 0;
     if (rising_edge > 0 && a_vin === 1'b1 && !started) begin
       started = 1'b1;
-      if (rising_edge != 1 + 35 * 2 ** k)
-        fail($sformatf("first conversion on rising edge %0d, expected %0d", rising_edge, 1 + 35 * 2 ** k));
+      if (rising_edge != 3 + 35 * 2 ** k)
+        fail($sformatf("first conversion on rising edge %0d, expected %0d", rising_edge, 3 + 35 * 2 ** k));
     end
   end
 

@@ -5,7 +5,8 @@ module tb_decision_pairs;
 
   localparam real    PERIOD = 400.0;
   localparam int     K = 1;
-  localparam int     FIRST = 1 + 35 * 2 ** K;   // rising edge of the first normal conversion
+  localparam int     BUSY = 2;                  // rising edge on which calibration starts
+  localparam int     FIRST = 3 + 35 * 2 ** K;   // rising edge of the first normal conversion
   localparam int     CONVERSIONS = 24;
   localparam real    LATCH_DELAY = 2.0;
 
@@ -74,8 +75,8 @@ module tb_decision_pairs;
   endtask
 
   // EDGES
-  // Edge 0 is the rising edge that sees cal_start; the count goes up on both edges. Outputs are
-  // checked as the edge arrives, and the latches answer 2 ns later.
+  // Edge 0 is the first rising edge that samples cal_start; the count goes up on both edges.
+  // Outputs are checked as the edge arrives, and the latches answer 2 ns later.
   integer edge_count = -1;
   integer codes_seen = 0;
   bit     armed = 1'b0;
@@ -97,7 +98,7 @@ module tb_decision_pairs;
     end
 
     if (edge_count >= 0 && !clk) begin
-      if (cal_busy !== (h < 2))
+      if (cal_busy !== (edge_count > 2 * BUSY && h < 2))
         fail($sformatf("cal_busy %b on falling edge %0d", cal_busy, h));
       if (h >= 13 && (h - 13) % 10 == 0) begin
         n = (h - 13) / 10;

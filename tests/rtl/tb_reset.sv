@@ -85,7 +85,7 @@ module tb_reset;
     cal_start = 1'b1;
     @(negedge clk);
     cal_start = 1'b0;
-    repeat (36 + 5 * 8) @(negedge clk);
+    repeat (38 + 5 * 8) @(negedge clk);
 
     // reset in the middle of a conversion, then run again
     #100 rst_n = 1'b0;
@@ -96,7 +96,7 @@ module tb_reset;
     cal_start = 1'b1;
     @(negedge clk);
     cal_start = 1'b0;
-    repeat (36 + 5 * 4) @(negedge clk);
+    repeat (38 + 5 * 4) @(negedge clk);
 
     $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures + unknowns);

@@ -1,0 +1,167 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from madra import conversion, logiclog
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "tests" / "rtl"
+SOURCES = [BENCHES / "tb_cosim.sv", BENCHES / "madra_stage_model.sv", ROOT / "rtl" / "madra_cosim.sv",
+           ROOT / "rtl" / "madra_logic.sv"]
+
+PERIOD_S = 400e-9
+VDD = 1.8
+COMMON_MODE = 0.9
+VREF_V = 512 * conversion.LSB_V
+BRIDGE_DELAY_S = 0.1e-9       # the deck's adc_bridge into the logic
+
+# Stage errors in Vref at the stage outputs; the converter's offset is 2/3 of A's and 1/3 of B's
+ERROR_A = 0.02
+ERROR_B = -0.015
+OFFSET_A = 0.008
+OFFSET_B = -0.003
+OFFSET_LSB = 512 * (2 * OFFSET_A + OFFSET_B) / 3
+
+
+# DECK
+def bench_deck():
+    return conversion.deck(conversion.Schedule(PERIOD_S), "header.spice", "netlist.spice", VDD, COMMON_MODE)
+
+
+def source_points(deck, name):
+    [line] = [line for line in deck.splitlines() if line.split()[:1] == [name]]
+    numbers = [float(word) for word in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def value_at(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1 and t1 > t0:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1] if time >= points[-1][0] else points[0][1]
+
+
+def rising_crossing(points, level):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 < level <= v1:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise AssertionError("the source never rises through the threshold")
+
+
+def clock_delay(deck):
+    [line] = [line for line in deck.splitlines() if line.startswith("Vclk ")]
+    low, high, delay, rise, fall, width, period = (float(word) for word in re.search(r"PULSE\((.*)\)", line).group(1).split())
+    # falling crossings half a period after the rising ones
+    assert period == pytest.approx(PERIOD_S) and delay + rise + width + fall / 2 == pytest.approx(period / 2 + rise / 2)
+    return delay + rise / 2 + BRIDGE_DELAY_S
+
+
+def averages_log2(deck):
+    # k0 is driven and k1 to k3 follow it through resistors
+    [line] = [line for line in deck.splitlines() if line.startswith("Vk ")]
+    assert all(f"Rk{bit} k0 k{bit} " in deck for bit in (1, 2, 3))
+    return 15 if float(line.split()[3]) > VDD / 2 else 0
+
+
+def r10_instants(deck):
+    found = re.findall(r"^\.meas tran r10_(\d+) find .* at=(\S+)$", deck, flags=re.MULTILINE)
+    assert [int(index) for index, _ in found] == list(range(len(conversion.INPUTS_V)))
+    return [float(at) for _, at in found]
+
+
+def stop_time(deck):
+    return float(re.search(r"^\.tran \S+ (\S+)", deck, flags=re.MULTILINE).group(1))
+
+
+def differential_input(deck):
+    positive, negative = source_points(deck, "Vinp"), source_points(deck, "Vinn")
+    assert [t for t, _ in positive] == [t for t, _ in negative]
+    return [(t, p - n) for (t, p), (_, n) in zip(positive, negative)]
+
+
+# CO-SIMULATION
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cosim")
+    output = folder / "tb_cosim.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_cosim", "-o", str(output)]
+    result = subprocess.run(command + [str(path) for path in SOURCES], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return output
+
+
+def run_bench(program, folder, deck, **model):
+    """The wrapper's log and the stage model's record of each normal conversion."""
+    # the input steps at the midpoint of each of the deck's ramps
+    points = differential_input(deck)
+    steps = [(0.0, points[0][1])] + [((t0 + t1) / 2, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+    (folder / "inputs.txt").write_text("".join(f"{time * 1e9:.4f} {value / VREF_V:.8f}\n" for time, value in steps))
+
+    plusargs = [f"+period={PERIOD_S * 1e9:.6f}", f"+clock_delay={clock_delay(deck) * 1e9:.4f}",
+                f"+release={(rising_crossing(source_points(deck, 'Vrst'), VDD / 2) + BRIDGE_DELAY_S) * 1e9:.4f}",
+                f"+start={(rising_crossing(source_points(deck, 'Vcal'), VDD / 2) + BRIDGE_DELAY_S) * 1e9:.4f}",
+                f"+stop={stop_time(deck) * 1e9:.4f}", f"+k={averages_log2(deck)}", "+inputs=inputs.txt"]
+    plusargs += [f"+{name}={value}" for name, value in model.items()]
+    result = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True, cwd=folder,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    records = [(float(sampled) * 1e-9, float(begin) * 1e-9, float(until) * 1e-9) for sampled, begin, until
+               in re.findall(r"^conversion \d+ sampled (\S+) r10 (\S+) (\S+)$", result.stdout, flags=re.MULTILINE)]
+    return logiclog.read(folder / "madra_logic.log"), records
+
+
+# SCHEDULE
+def test_r10_is_read_while_stage_b_holds_it(program, tmp_path):
+    deck = bench_deck()
+    schedule = conversion.Schedule(PERIOD_S)
+    log, records = run_bench(program, tmp_path, deck)
+    assert len(records) >= len(conversion.INPUTS_V)
+    for index, at in enumerate(r10_instants(deck)):
+        sampled, begin, until = records[index]
+        # stage A samples the input in the half-cycle before the falling edge that opens a conversion
+        assert sampled - PERIOD_S / 2 == pytest.approx(schedule.start(index), abs=2e-9), index
+        assert begin < at < until and until - begin == pytest.approx(PERIOD_S / 2, abs=1e-9), index
+        assert until - at < PERIOD_S / 4, index
+
+
+def test_every_conversion_is_found_with_its_own_input(program, tmp_path):
+    deck = bench_deck()
+    schedule = conversion.Schedule(PERIOD_S)
+    log, records = run_bench(program, tmp_path, deck)
+    found = conversion.logged_conversions(log, schedule)
+    assert len(found) == len(conversion.INPUTS_V)
+    steps = differential_input(deck)
+    for index, (value, entry, (sampled, _, _)) in enumerate(zip(conversion.INPUTS_V, found, records)):
+        # the input holds its value over the whole sampling phase
+        for time in (sampled - PERIOD_S / 2, sampled):
+            assert value_at(steps, time) == pytest.approx(value, abs=1e-9), index
+        ideal = 512 + 512 * value / VREF_V
+        assert abs(entry.unquantized_lsb - ideal) < 0.5, index
+        assert entry.time_ns * 1e-9 < stop_time(deck)
+
+
+def test_conversion_bench_is_no_longer_than_before():
+    # the record of the bench before the synchronisers: 2.1 us of reset, one period to cal_start,
+    # 36 periods of calibration, 12 conversions and 6.5 periods to the last code
+    assert stop_time(bench_deck()) <= (6 + 36 + 5 * 11 + 6.5) * PERIOD_S + 1e-12
+
+
+def test_a_control_next_to_a_clock_edge_is_refused(monkeypatch):
+    monkeypatch.setattr(conversion, "RESET_RELEASE_S", 2 * PERIOD_S + 1e-9)
+    with pytest.raises(ValueError):
+        conversion.Schedule(PERIOD_S).start(0)
+
+
+# LOG SCALING
+def test_log_gives_the_stage_errors(program, tmp_path):
+    log, _ = run_bench(program, tmp_path, bench_deck(), error_a=ERROR_A, error_b=ERROR_B, offset_a=OFFSET_A,
+                       offset_b=OFFSET_B)
+    # the method errs by about 2 a^2 on the ratio errors
+    assert log.ratio_error_a == pytest.approx(ERROR_A, abs=2e-3)
+    assert log.ratio_error_b == pytest.approx(ERROR_B, abs=2e-3)
+    assert log.offset_lsb == pytest.approx(OFFSET_LSB, abs=0.25)
+    found = conversion.logged_conversions(log, conversion.Schedule(PERIOD_S))
+    for value, entry in zip(conversion.INPUTS_V, found):
+        assert entry.unquantized_lsb == pytest.approx(512 + 512 * value / VREF_V, abs=0.5)
