@@ -3,11 +3,12 @@
 PYTHON   ?= python3
 CONFIG   := signoff/madra.toml
 CORNER   ?= tt
+CORES    ?= $(shell nproc)
 BUILD    := build
 RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
-.PHONY: all build rtl synth sim bench unit test signoff plots clean
+.PHONY: all build rtl synth sim bench unit test signoff plots crossings mismatch-record clean
 
 all: build
 
@@ -40,6 +41,13 @@ signoff:
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# Records too long for CI, results in build/records (about 25 and 20 minutes on 8 cores)
+crossings: build
+	$(PYTHON) -m madra.records crossings -j $(CORES)
+
+mismatch-record: build
+	$(PYTHON) -m madra.records mismatch -j $(CORES)
 
 # Datasheet plot from finished conversion runs (needs matplotlib):
 # make plots RUNS="tt=build/signoff/madra/spec/conversion/tt ss_cold=..."

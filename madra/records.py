@@ -1,0 +1,120 @@
+"""Records too long for CI: every bench at the crossings of the specification's ranges, and a
+longer mismatch record at ss_cold. Each writes its own signoff configuration under build/records
+and runs `signoff sim` on it; the results land in that folder's spec/table.md and spec/values.csv.
+
+    python3 -m madra.records crossings [-j CORES]
+    python3 -m madra.records mismatch [-j CORES]
+"""
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "records"
+PARAMS = {"vrefp": 1.3, "vrefn": 0.5, "vcm": 0.9, "fclk": 2.5e6}
+
+# CROSSINGS
+# The four sign-off corners join slow transistors with slow passives at the low supply and fast
+# with fast at the high supply. These cross them.
+CROSSINGS = [
+    {"name": "ss_cold_high_supply", "process": "ss", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_hot_low_supply", "process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
+    {"name": "ff_cold", "process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ss_cold_low_passives", "process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ss_hot_low_passives", "process": "ss", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
+    {"name": "ff_hot_high_passives", "process": "ff", "vdd": 1.89, "temp": 85, "res": "high", "cap": "high"},
+]
+CROSSING_BENCHES = ["settling", "loop", "noise", "startup", "edges", "comparator", "residue", "conversion"]
+
+# MISMATCH RECORD
+MISMATCH_CORNER = "ss_cold"
+MISMATCH_RUNS = [("comparator", 24), ("settling", 20), ("conversion", 3)]
+
+
+def value(item):
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    if isinstance(item, str):
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    raise TypeError(f"no TOML form for {item!r}")
+
+
+def table(name, entries, array=True):
+    lines = [f"[[{name}]]" if array else f"[{name}]"]
+    lines += [f"{key} = {value(entry)}" for key, entry in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def load(path):
+    with open(ROOT / path, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def configuration(corners, samples):
+    """The converter's configuration with its own rows and the core's, at the corners given. Rows
+    bound to other corners and the typical-corner mismatch rows are left out; with samples, every
+    row left is run on mismatch samples."""
+    project = load("signoff/madra.toml")
+    locked = load(project["include"])
+    core = load("signoff/madra_mdac.toml")
+    parts = [f'kind = "models"\nkit = "{locked["kit"]}"\n', table("models", locked["models"], array=False)]
+    parts += [table("corner", dict(corner, params=PARAMS)) for corner in corners]
+    parts.append(table("library", project["library"], array=False))
+    parts += [table("cell", cell) for cell in project.get("cell", [])]
+    parts += [table("bench", bench) for bench in project["bench"] + core["bench"]]
+    names = {corner["name"] for corner in corners}
+    for spec in locked["spec"] + project["spec"] + core["spec"]:
+        if "corners" in spec and not names <= set(spec["corners"]):
+            continue
+        if "samples" in spec and "corners" not in spec:
+            continue
+        row = {key: entry for key, entry in spec.items() if key not in ("corners", "reason", "samples", "statistic")}
+        if samples:
+            row["samples"] = 2
+            if "statistic" in spec:
+                row["statistic"] = spec["statistic"]
+        parts.append(table("spec", row))
+    return "\n".join(parts)
+
+
+def run(kind, cores):
+    OUT.mkdir(parents=True, exist_ok=True)
+    config = OUT / f"{kind}.toml"
+    if kind == "crossings":
+        config.write_text(configuration(CROSSINGS, samples=False))
+        commands = [["signoff", "sim", str(config.relative_to(ROOT)), *CROSSING_BENCHES,
+                     "--corner", ",".join(c["name"] for c in CROSSINGS), "--samples", "0",
+                     "-j", str(cores), "--out", str((OUT / kind).relative_to(ROOT))]]
+    else:
+        corner = next(c for c in load("signoff/madra.limits.toml")["corner"] if c["name"] == MISMATCH_CORNER)
+        config.write_text(configuration([corner], samples=True))
+        commands = [["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", MISMATCH_CORNER,
+                     "--samples", str(samples), "-j", str(cores),
+                     "--out", str((OUT / f"{kind}_{bench}").relative_to(ROOT))]
+                    for bench, samples in MISMATCH_RUNS]
+    failed = 0
+    for command in commands:
+        print("$ " + " ".join(command), flush=True)
+        failed |= subprocess.run(command, cwd=ROOT).returncode
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m madra.records")
+    parser.add_argument("kind", choices=["crossings", "mismatch"])
+    parser.add_argument("-j", type=int, default=4, help="cores to use")
+    args = parser.parse_args(argv)
+    return run(args.kind, args.j)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
