@@ -67,7 +67,7 @@ module madra_cosim (
       end
     end
 
-    if (clk && a_vin && rst_n) begin
+    if (clk && core.conversion_starts && core.rise_rst_n && rst_n) begin
       age[opened % 4] = 0;
       opened = opened + 1;
       $fdisplay(log_file, "start %0.3f", $realtime / 1000.0);

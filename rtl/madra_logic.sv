@@ -165,6 +165,10 @@ module madra_logic (
       next_step = SETUP;
   end
 
+  // A normal conversion samples vin in the cycle that begins on this rising edge.
+  logic conversion_starts;
+  assign conversion_starts = next_step == RUN && next_cycle == 3'd0;
+
   // DECISION TAGS
   // Each strobe is tagged when it fires with the decision index it makes and the step that owns it.
   // A tag marked first restarts the accumulator of its edge, and one marked close completes a result.
@@ -283,10 +287,11 @@ module madra_logic (
       cycle <= '0;
       average_log2 <= '0;
       cal_busy <= 1'b0;
-      a_force_en <= 1'b0;
-      a_force_val <= 1'b0;
-      b_cal_off <= 1'b0;
-      b_cal_err <= 1'b0;
+      a_vin <= 1'b0;
+      a_cal_off <= 1'b0;
+      a_cal_err <= 1'b0;
+      b_force_en <= 1'b0;
+      b_force_val <= 1'b0;
       a_tag_valid <= 1'b0;
       a_tag_first <= 1'b0;
       a_tag_index <= '0;
@@ -317,11 +322,14 @@ module madra_logic (
         cal_busy <= 1'b1;
       end
 
-      // stage A force, stage B sampling
-      a_force_en <= starts_in_a(next_step) && next_step != RUN && next_cycle == 3'd0;
-      a_force_val <= next_step == A_ERR && next_cycle == 3'd0;
-      b_cal_off <= next_step == B_OFF && next_cycle == 3'd0;
-      b_cal_err <= next_step == B_ERR && next_cycle == 3'd0;
+      // stage A sampling, stage B force
+      // Each control changes on the edge half a period away from the top-plate edge of the phase
+      // it last served, and settles in the non-overlap gap before the phase it serves next.
+      a_vin <= conversion_starts;
+      a_cal_off <= (next_step == A_OFF || next_step == OFFSET) && next_cycle == 3'd0;
+      a_cal_err <= next_step == A_ERR && next_cycle == 3'd0;
+      b_force_en <= starts_in_b(step) && cycle == 3'd0;
+      b_force_val <= step == B_ERR && cycle == 3'd0;
 
       // tags
       a_tag_valid <= a_new_valid;
@@ -361,21 +369,19 @@ module madra_logic (
   // FALLING EDGE
   always_ff @(negedge clk or negedge fall_rst_n) begin
     if (!fall_rst_n) begin
-      a_vin <= 1'b0;
-      a_cal_off <= 1'b0;
-      a_cal_err <= 1'b0;
-      b_force_en <= 1'b0;
-      b_force_val <= 1'b0;
+      a_force_en <= 1'b0;
+      a_force_val <= 1'b0;
+      b_cal_off <= 1'b0;
+      b_cal_err <= 1'b0;
       final_decision <= 1'b0;
       acc_fall <= '0;
       ratio_error_b <= '0;
     end else begin
-      // stage A sampling, stage B force
-      a_vin <= last_cycle && following_step == RUN;
-      a_cal_off <= last_cycle && (following_step == A_OFF || following_step == OFFSET);
-      a_cal_err <= last_cycle && following_step == A_ERR;
-      b_force_en <= starts_in_b(step) && cycle == 3'd0;
-      b_force_val <= step == B_ERR && cycle == 3'd0;
+      // stage A force, stage B sampling
+      a_force_en <= starts_in_a(step) && step != RUN && cycle == 3'd0;
+      a_force_val <= step == A_ERR && cycle == 3'd0;
+      b_cal_off <= step == B_OFF && cycle == 3'd0;
+      b_cal_err <= step == B_ERR && cycle == 3'd0;
       final_decision <= starts_in_a(step) && last_cycle;
 
       // capture B decisions

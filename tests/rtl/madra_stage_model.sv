@@ -45,6 +45,7 @@ module madra_stage_model (
   real    cal_dither = 0.0;     // peak, on calibration samples only
   bit     reload_b = 1'b1;      // B's normal latch also follows the extra strobe
   real    latch_delay = 2.0;    // ns
+  real    control_read = 1.0;   // ns after the edge
 
   // RECORDS
   // Every sampled value carries the conversion it belongs to and the index of the decision
@@ -108,9 +109,13 @@ module madra_stage_model (
   endtask
 
   // STAGE B: strobe and amplify at the rising edge
+  // Each stage reads its controls a moment after its edge: the logic changes a stage's force pair
+  // on the edge that starts its amplify phase, and the stage's switches follow only when that
+  // phase begins, a few ns later.
   always @(posedge clk) begin : stage_b
     integer id, d, dac;
     real    n1, n2;
+    #(control_read);
     final_latched = final_decision;
 
     if (b_cal_off || b_cal_err) begin
@@ -149,6 +154,7 @@ module madra_stage_model (
   always @(negedge clk) begin : stage_a
     integer id, d, dac, conversion_kind;
     real    n1, n2, stage_input;
+    #(control_read);
 
     if (final_latched) begin
       d = decide(b_out, 0.25 + shift_hi_b, -0.25 + shift_lo_b);

@@ -125,20 +125,21 @@ module tb_converter;
       fail($sformatf("unknown output at %0t", $time));
   end
 
-  // Switch controls may only move while the switches they drive are idle.
-  logic [5:0] falling_hold;
-  logic [3:0] rising_hold;
+  // Each switch control moves on one edge only: half a period away from the top-plate edge of the
+  // phase it last served.
+  logic [4:0] falling_hold;
+  logic [4:0] rising_hold;
 
-  always @(negedge clk) #1 falling_hold = {a_vin, a_cal_off, a_cal_err, b_force_en, b_force_val, final_decision};
-  always @(posedge clk) #1 rising_hold = {a_force_en, a_force_val, b_cal_off, b_cal_err};
+  always @(negedge clk) #1 falling_hold = {a_force_en, a_force_val, b_cal_off, b_cal_err, final_decision};
+  always @(posedge clk) #1 rising_hold = {a_vin, a_cal_off, a_cal_err, b_force_en, b_force_val};
 
   always @(posedge clk) begin
-    if (watching && {a_vin, a_cal_off, a_cal_err, b_force_en, b_force_val, final_decision} !== falling_hold)
+    if (watching && {a_force_en, a_force_val, b_cal_off, b_cal_err, final_decision} !== falling_hold)
       fail($sformatf("falling-edge control moved at %0t", $time));
   end
 
   always @(negedge clk) begin
-    if (watching && {a_force_en, a_force_val, b_cal_off, b_cal_err} !== rising_hold)
+    if (watching && {a_vin, a_cal_off, a_cal_err, b_force_en, b_force_val} !== rising_hold)
       fail($sformatf("rising-edge control moved at %0t", $time));
   end
 
@@ -236,6 +237,11 @@ module tb_converter;
       rising_edge = rising_edge + 1;
     else if (watching && cal_start === 1'b1)
       rising_edge = 0;
+  end
+
+  // a_vin rises on the edge that starts the conversion, so it is read just after that edge
+  always @(posedge clk) begin
+    #1;
     if (rising_edge > 0 && a_vin === 1'b1 && !started) begin
       started = 1'b1;
       if (rising_edge != 3 + 35 * 2 ** k)

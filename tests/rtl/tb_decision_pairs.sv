@@ -89,12 +89,13 @@ module tb_decision_pairs;
       edge_count = 0;
     h = edge_count - 2 * FIRST;
 
-    if (edge_count >= 0 && clk) begin
-      if (h >= 0 && h % 10 == 0) begin
+    // a_vin rises on the rising edge that starts a conversion, so the falling edge after it sees it
+    if (edge_count >= 0 && !clk) begin
+      if (h >= 1 && h % 10 == 1) begin
         if (a_vin !== 1'b1)
-          fail($sformatf("a_vin low at the start of conversion %0d", h / 10));
+          fail($sformatf("a_vin low in the first cycle of conversion %0d", h / 10));
       end else if (a_vin !== 1'b0)
-        fail($sformatf("a_vin high on rising edge %0d", edge_count / 2));
+        fail($sformatf("a_vin high on falling edge %0d", edge_count / 2));
     end
 
     if (edge_count >= 0 && !clk) begin

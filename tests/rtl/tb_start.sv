@@ -179,9 +179,11 @@ module tb_start;
 
   always @(negedge cal_busy) busy_fall = $realtime;
 
+  // a_vin rises on the edge that starts the conversion, so it is read just after that edge
   always @(posedge clk) begin
+    #1;
     if (watching && a_vin === 1'b1 && first_vin < 0.0)
-      first_vin = $realtime;
+      first_vin = $realtime - 1.0;
   end
 
   task automatic run_case(input real release_at, input real start_at, input integer averages);
