@@ -12,34 +12,24 @@ XMCLKNp clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd
 XMCLKPn clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMCLKPp clkp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PHASE DELAY
-* The phases follow the clock through two long-channel inverters, about 1.5 ns at tt, while the
-* strobes fire on the clock itself. Every comparator then resolves well before the late phase that
-* opens the feedback switch of the stage it reads, at every corner.
-XMPD1n dclkp_n clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD1p dclkp_n clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD2n dclkn dclkp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD2p dclkn dclkp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD3n dclkp dclkn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMPD3p dclkp dclkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * NON-OVERLAP
 * Each phase may rise only after the other late phase has fallen at its output pin and
 * the gap delay has run out, so a heavier load on p1 or p2 widens the gap instead of closing it.
-XMRAW1na raw1 dclkn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMRAW1na raw1 clkn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMRAW1nb raw1 gap2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMRAW1pa raw1_x dclkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRAW1pa raw1_x clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRAW1pb raw1 gap2 raw1_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRAW2na raw2 dclkp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMRAW2na raw2 clkp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMRAW2nb raw2 gap1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMRAW2pa raw2_x dclkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRAW2pa raw2_x clkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRAW2pb raw2 gap1 raw2_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 1
-* early1 rises and falls first; the late phase falls only after the two long-channel inverters
-* have passed the falling edge on (about 1.1 ns at tt).
-* Early-phase delay: 0.42/1.5 and 0.42/0.75 um inverters, 1.07 ns at tt, 1.36 ns at ss_cold and
-* 0.88 ns at ff_hot. Gap delay: 0.42/2.7 and 0.42/1.35 um, a 3.5 ns gap at tt (4.2 and 2.9 ns).
+* early1 opens the top-plate switches. Its falling edge runs through two delays: the lead delay
+* fires the strobe of the comparators that read this stage's input, once the top plate is open,
+* and the lag delay lets the late phase (bottom plate, feedback) fall only after they have
+* resolved. Lead: 0.42/1.5 and 0.42/0.75 um inverters, about 1.1 ns at tt. Lag: 0.42/2.3 and
+* 0.42/1.15 um, about 2.5 ns at tt. Gap: 0.42/2.7 and 0.42/1.35 um, a 3.5 ns gap at tt.
 XME1An early1_n raw1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XME1Ap early1_n raw1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME1Bn early1 early1_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -48,10 +38,14 @@ XMLD1An lead1a early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0
 XMLD1Ap lead1a early1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD1Bn lead1 lead1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD1Bp lead1 lead1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1An lag1a lead1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1Ap lag1a lead1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1Bn lag1 lag1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1Bp lag1 lag1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLT1na late1_n early1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMLT1nb late1_n lead1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMLT1nb late1_n lag1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMLT1pa lt1_x early1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLT1pb late1_n lead1 lt1_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT1pb late1_n lag1 lt1_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGP1An gap1a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGP1Ap gap1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGP1Bn gap1 gap1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -70,8 +64,6 @@ XMP1Bn p1b late1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 
 XMP1Bp p1b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 2
-* early2 rises and falls first; the late phase falls only after the two long-channel inverters
-* have passed the falling edge on (about 1.1 ns at tt).
 XME2An early2_n raw2 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XME2Ap early2_n raw2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME2Bn early2 early2_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -80,10 +72,14 @@ XMLD2An lead2a early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0
 XMLD2Ap lead2a early2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD2Bn lead2 lead2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD2Bp lead2 lead2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2An lag2a lead2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2Ap lag2a lead2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2Bn lag2 lag2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2Bp lag2 lag2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLT2na late2_n early2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMLT2nb late2_n lead2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMLT2nb late2_n lag2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMLT2pa lt2_x early2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLT2pb late2_n lead2 lt2_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT2pb late2_n lag2 lt2_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGP2An gap2a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGP2Ap gap2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGP2Bn gap2 gap2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -132,14 +128,15 @@ XMTAP2n late10 late10_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 a
 XMTAP2p late10 late10_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STROBES
-* strn is high from the rising edge until the line catches up, stra likewise from the falling edge.
-XMSTRNna strn_raw clkn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+* strn rises when lead2 falls, about 1.1 ns after the top plates of phase 2 have opened, and stays
+* high until the line catches up with the rising edge; stra likewise from lead1.
+XMSTRNna strn_raw lead2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMSTRNnb strn_raw late40 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMSTRNpa strn_x clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTRNpa strn_x lead2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSTRNpb strn_raw late40 strn_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTRAna stra_raw clkp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMSTRAna stra_raw lead1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMSTRAnb stra_raw late40_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMSTRApa stra_x clkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTRApa stra_x lead1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSTRApb stra_raw late40_n stra_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSTRXna strx_n stra_raw strx_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSTRXnb strx_x final_q vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

@@ -129,12 +129,33 @@ the clock generator as it was gave a least strobe margin of 0.51 ns at tt and
 0.74 ns at ss_cold (``signoff sim signoff/madra.toml edges --corner tt`` and
 ``--corner ss_cold`` on a copy of commit 25f2171 with the bench added). The worst
 was the extra decision: the strobe fires on the clock edge, the comparator parts
-its outputs by half the supply about 1.4 ns later at tt, and the late phase that
+its outputs by half the supply about 0.6 ns later at tt, and the late phase that
 opens stage B's feedback fell 1.65 ns after the edge (scratch run of the clock
-generator alone). The phases now follow the clock through two long-channel
-inverters (about 1.65 ns at tt) while the strobes stay on the clock itself. The
-least strobe margin is 2.2 ns at tt, 2.7 ns at ss_cold and 1.8 ns at ff_hot
-(same bench on the new netlists).
+generator alone). The strobe also fired together with the top-plate switch of the
+stage that samples the node it reads (0.6 ns after the edge).
+
+The first fix delayed both phases by 1.65 ns behind the clock (two long-channel
+inverters) and left the strobes on the clock. The strobe margins rose to 1.8 to
+2.7 ns, but a conversion at tt then read 1.26 LSB from its best line, with a gain
+error of -0.51 % against +0.09 % and three final decisions against their residues
+(``signoff sim signoff/madra.toml conversion --corner tt --samples 0`` on commit
+72d5384). A scratch copy of the edge bench with the stage nodes saved showed the
+cause: stage A's bottom plates stood at 100.30 mV for a 100.50 mV input when its
+top plate opened, 2.3 ns after the edge, because stage A's own comparators had
+kicked the shared input node 1.7 ns earlier and the node had not recovered. The
+sampled charge was 0.47 % short (-100.03 fC against -100.50 fC), the gain error
+seen in the codes.
+
+The clock generator now orders the edges by construction: the falling edge of the
+early phase (top plates) runs through a lead delay (about 1.1 ns at tt) that fires
+the strobe of the comparators reading that stage's input, and through a further
+lag delay (about 2.5 ns) before the late phase (bottom plates and feedback)
+falls. The top plates open before the kick, the comparators resolve while the
+stage they read still has its feedback, and the amplify phase keeps its length
+because the next phase rises a gap after the late one falls. The sampled charge is
+-100.51 fC again (same scratch bench). The least strobe margin is 1.40 ns at tt,
+1.76 ns at ss_cold and 1.16 ns at ff_hot, the top-plate opening before the strobe
+being the least (edges bench).
 
 Logic controls racing the top-plate switches
 --------------------------------------------
@@ -143,14 +164,14 @@ The logic set stage A's sampling source (a_vin, a_cal_off, a_cal_err) on the
 falling edge that ends stage A's sampling phase, and its force pair on the rising
 edge that ends its amplify phase, so each change reached the stage 0.5 ns after an
 edge whose top-plate switch opened 0.6 ns after it (1.65 ns for the late phase).
-With the phases delayed as above, every such change would have arrived inside the
-phase it was meant to follow. Each control now changes on the other edge, half a
+With the late phases delayed as above, every such change would have arrived inside
+the phase it was meant to follow. Each control now changes on the other edge, half a
 period away from the top-plate edge of the phase it last served and more than 5 ns
 before the phase it serves next begins, and every switch it drives is gated by
 that phase. The input mux, the one control path that was not gated, now conducts
 only while its stage samples, so a change of the sampling source cannot kick the
-residue that the other stage is sampling. The least control margin is 6.1 ns at
-tt, 7.5 ns at ss_cold and 5.1 ns at ff_hot (edges bench).
+residue that the other stage is sampling. The least control margin is 6.9 ns at
+tt, 8.4 ns at ss_cold and 5.8 ns at ff_hot (edges bench).
 
 Reset release and cal_start reached the state flops directly
 ------------------------------------------------------------

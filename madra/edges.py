@@ -100,10 +100,10 @@ class Waves:
 # STAGE NODES
 # Stage A samples in phase 1 and amplifies in phase 2; stage B the other way round.
 STAGES = {
-    "a": {"sampling": "xadc.p1", "amplify": "xadc.p2", "feedback": "xadc.xa.amp",
+    "a": {"sampling": "xadc.p1", "amplify": "xadc.p2", "feedback": "xadc.xa.amp", "top_plate": "xadc.xa.rst",
           "sampling_controls": ["xadc.a_vin_d", "xadc.a_calo_d", "xadc.a_cale_d"],
           "amplify_controls": ["xadc.a_fen_d", "xadc.a_fval_d"]},
-    "b": {"sampling": "xadc.p2", "amplify": "xadc.p1", "feedback": "xadc.xb.amp",
+    "b": {"sampling": "xadc.p2", "amplify": "xadc.p1", "feedback": "xadc.xb.amp", "top_plate": "xadc.xb.rst",
           "sampling_controls": ["xadc.b_calo_d", "xadc.b_cale_d"],
           "amplify_controls": ["xadc.b_fen_d", "xadc.b_fval_d"]},
 }
@@ -119,12 +119,13 @@ def stage_resolution(waves, stage, strobe, vdd):
 
 
 def strobe_margins(waves, vdd):
-    """Margins in s of every strobe: resolution before the feedback it reads opens, the decision
-    at the DAC selects before its stage amplifies, and the comparator mux select around the extra
-    decision. Each entry is (name, margin)."""
+    """Margins in s of every strobe: after the top plate that samples the node it reads has opened,
+    resolution before the feedback it reads opens, the decision at the DAC selects before its stage
+    amplifies, and the comparator mux select around the extra decision. Each entry is (name, margin)."""
     results = []
     half = vdd / 2
     amp_falls = {stage: crossings(waves.time, waves[STAGES[stage]["feedback"]], half, False) for stage in STAGES}
+    top_falls = {stage: crossings(waves.time, waves[STAGES[stage]["top_plate"]], half, False) for stage in STAGES}
     amplify_rises = {stage: crossings(waves.time, waves[STAGES[stage]["amplify"]], half, True) for stage in STAGES}
     extra = waves["xadc.strx"]
     select = waves["xadc.selb"]
@@ -136,6 +137,12 @@ def strobe_margins(waves, vdd):
     for stage, strobe in sorted(strobes, key=lambda item: item[1]):
         is_extra = stage == "b" and np.interp(strobe + 0.3e-9, waves.time, extra) > half
         name = "x" if is_extra else stage
+
+        # the stage that samples the node read must have opened its top plate before the kick
+        sampler = "b" if name == "b" else "a"
+        near = [fall for fall in top_falls[sampler] if abs(fall - strobe) < SEARCH_NS * 1e-9]
+        if near:
+            results.append((f"{name}_top_plate", strobe - min(near, key=lambda fall: abs(fall - strobe))))
         resolved = stage_resolution(waves, stage, strobe, vdd)
         if resolved is None:
             results.append((f"{name}_unresolved", -1.0))
@@ -204,7 +211,8 @@ def main():
 
     strobes = strobe_margins(waves, vdd)
     controls = control_margins(waves, vdd)
-    expected = {"a_feedback", "b_feedback", "x_feedback", "a_decision", "b_decision", "select_rise", "select_fall"}
+    expected = {"a_feedback", "b_feedback", "x_feedback", "a_top_plate", "b_top_plate", "x_top_plate",
+                "a_decision", "b_decision", "select_rise", "select_fall"}
     missing = expected - {name for name, _ in strobes}
     if missing:
         raise ngspice.SimulationError(f"the run showed no {', '.join(sorted(missing))} edge")

@@ -56,7 +56,7 @@ def test_control_margin_outside_and_inside_a_phase():
 
 
 # WHOLE BENCH ON SYNTHETIC WAVES
-def synthetic(tmp_path, feedback_open_ns=3.0, resolve_ns=1.5, control_ns=0.8):
+def synthetic(tmp_path, feedback_open_ns=3.0, resolve_ns=1.5, control_ns=0.8, top_plate_ns=0.3):
     """Four clock cycles of 400 ns with every node that the bench reads, from a known timing."""
     time = np.arange(0, 1700e-9, 0.05e-9)
     period = 400e-9
@@ -75,6 +75,8 @@ def synthetic(tmp_path, feedback_open_ns=3.0, resolve_ns=1.5, control_ns=0.8):
     p2 = pulses([0.0 - period / 2] + falling, period / 2 - 7e-9 + feedback_open_ns * 1e-9, 7e-9)
     columns = {"v(clk)": pulses(rising, period / 2), "v(xadc.p1)": p1, "v(xadc.p2)": p2,
                "v(xadc.xa.amp)": p2, "v(xadc.xb.amp)": p1,
+               "v(xadc.xa.rst)": pulses(rising, period / 2 - 7e-9 + top_plate_ns * 1e-9, 7e-9),
+               "v(xadc.xb.rst)": pulses([0.0 - period / 2] + falling, period / 2 - 7e-9 + top_plate_ns * 1e-9, 7e-9),
                "v(xadc.stra)": pulses(falling, 40e-9, 0.6e-9),
                "v(xadc.strb)": pulses(rising[1:] + [falling[2]], 40e-9, 0.6e-9),
                "v(xadc.strx)": pulses([falling[2]], 40e-9, 0.6e-9),
@@ -106,6 +108,9 @@ def test_strobe_margin_is_feedback_opening_less_resolution(tmp_path):
     # strobe 0.6 ns after the edge, resolved 1.5 ns later, feedback open 3.0 ns after the edge
     for name in ("a_feedback", "b_feedback", "x_feedback"):
         assert margins[name] == pytest.approx(0.9e-9, abs=0.06e-9), name
+    # top plates open 0.3 ns after the edge, 0.3 ns before the strobes
+    for name in ("a_top_plate", "b_top_plate", "x_top_plate"):
+        assert margins[name] == pytest.approx(0.3e-9, abs=0.06e-9), name
     # amplify starts 7 ns after the edge; the selects never change, so resolution counts
     assert margins["a_decision"] == pytest.approx(4.9e-9, abs=0.06e-9)
     assert margins["select_rise"] == pytest.approx(7.9e-9, abs=0.06e-9)
@@ -114,6 +119,12 @@ def test_strobe_margin_is_feedback_opening_less_resolution(tmp_path):
 def test_a_late_comparator_gives_a_negative_margin(tmp_path):
     waves = synthetic(tmp_path, feedback_open_ns=2.0, resolve_ns=2.5)
     assert min(margin for _, margin in edges.strobe_margins(waves, VDD)) == pytest.approx(-1.1e-9, abs=0.06e-9)
+
+
+def test_a_strobe_before_the_top_plate_opens_is_negative(tmp_path):
+    waves = synthetic(tmp_path, top_plate_ns=1.0)
+    margins = [margin for name, margin in edges.strobe_margins(waves, VDD) if name.endswith("top_plate")]
+    assert min(margins) == pytest.approx(-0.4e-9, abs=0.06e-9)
 
 
 def test_control_margins_from_their_own_phases(tmp_path):
