@@ -7,11 +7,11 @@ BUILD    := build
 RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
-.PHONY: all build rtl synth sim bench unit test signoff plots clean
+.PHONY: all build rtl synth layout layout-plot sim bench unit test signoff plots clean
 
 all: build
 
-build: rtl synth
+build: rtl synth layout
 
 # Logic, compiled for Icarus and synthesised for the power estimate
 rtl: $(BUILD)/rtl/madra_cosim.vvp
@@ -24,6 +24,18 @@ synth: $(BUILD)/logic/madra_logic.v
 
 $(BUILD)/logic/madra_logic.v: $(wildcard rtl/*.sv)
 	$(PYTHON) -m madra.logic_power --synth-only
+
+# Stage core drawn in Magic with the kit's device generators
+layout: $(BUILD)/layout/madra_mdac.gds
+
+$(BUILD)/layout/madra_mdac.gds: layout/madra_mdac.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/madra_mdac.tcl
+	test -s $@
+
+# Datasheet picture of the drawn core (needs the klayout module of PYTHON_EXE)
+layout-plot: layout
+	$(PYTHON_EXE) -m madra.layout_plot $(BUILD)/layout/madra_mdac.gds doc/plots/madra_mdac_layout.png
 
 # The main job: the whole converter on transistors at one corner
 sim:

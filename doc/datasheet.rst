@@ -9,8 +9,8 @@ the converter offset at start-up and removes them from every code, after Lee, "A
 and IV. The converter serves the laser-bias and optical-power monitor of a
 transceiver chip.
 
-Every figure below is from schematic simulation (no block is drawn yet) and names
-the run that made it.
+Every figure below is from schematic simulation and names the run that made it,
+except those of the drawn stage core, which come from its extracted netlist.
 
 Operation
 ---------
@@ -169,3 +169,67 @@ clone of commit 63bf6eb, 2026-12-20).
 
 The final decision d11 disagrees with its residue once at ss_cold (see
 ``doc/design_notes.rst``); INL, DNL and SNDR wait for the model.
+
+Drawn stage core
+----------------
+
+The stage core madra_mdac (switches, C1 and C2 of both sides and the op-amp) is
+drawn in Magic from the kit's device generators by ``make layout`` and measures
+134.7 x 136.4 um (18366 um2). The sixteen 125 fF units sit in one common-centroid
+array inside a ring of shorted dummies, with the switch blocks on either side and
+the op-amp above. The input pair and the common-mode pair are each drawn
+common-centroid in one row (n p p n), with shorted dummies at their ends. Each reset gate shares its strip with a dummy gate
+mirrored about the summing-node column, so the summing node couples to both
+feedback nets alike, and the summing nodes reach the op-amp on metal4 with vss
+beside and under them.
+
+.. image:: plots/madra_mdac_layout.png
+   :width: 60%
+
+Both of the kit's DRC decks pass and LVS matches (``signoff run
+signoff/madra_mdac.toml --only drc,lvs,pex``). The extracted core has 1411 fF of
+wiring capacitance. It puts 2.687 and 2.675 fF between sump and fbp and fbn, and
+2.692 and 2.668 fF between sumn and fbn and fbp, which leaves 0.012 and 0.024 fF
+of net stray from an output to its own summing node. The outputs themselves have no
+capacitance to the summing nodes.
+
+.. list-table:: Extracted core, ``signoff sim`` runs of the residue, settling and loop benches
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - limit
+   * - residue gain error 1 - G
+     - 2.28e-4
+     - 0.95e-4
+     - 1.40e-4
+     - 5.33e-4
+     - 7e-4
+   * - capacitor ratio error a (calibrated)
+     - -6.0e-4
+     - -6.4e-4
+     - -6.0e-4
+     - -4.2e-4
+     -
+   * - residue settling to 0.05 %
+     -
+     - 102.1 ns
+     -
+     -
+     - 140 ns
+   * - phase margin, amplify and sampling phase
+     -
+     - 91.3 and 70.3 deg
+     -
+     - 92.8 and 76.7 deg
+     - 60 deg
+   * - common-mode overshoot, amplify and sampling phase
+     -
+     - 1.4 and 1.9 %
+     -
+     - 1.9 and 2.2 %
+     - 5 %
+

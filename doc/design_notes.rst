@@ -119,3 +119,54 @@ phase), and the change reaches the switches 0.4 to 0.5 ns after the edge, close 
 when the top-plate switch of that phase opens (0.5 ns at tt). The conversion bench
 passes at every corner, but the margin is small; it goes with the timing work on
 the final decision above.
+
+MIM units too close for Magic's rules
+-------------------------------------
+
+The first capacitor array had a 10.0 um column pitch and its dummy plates joined
+by narrow metal3 bridges. Magic's full rules on the flattened core gave 1828
+met3.3d and 1764 capm.11 markers (scratch DRC run of the array and switch blocks). Magic
+holds every other metal3 1.34 um from a MIM, and the kit's unit carries its
+bottom plate 1.66 um past the MIM on the side of its strap, so two units need
+10.76 um of pitch; at 10.1 um the rule still fired 2345 times (same check). The
+pitch is 10.8 um now, the dummy plates are joined by bridges as long as the plate
+edge, and the vss spine under each summing-node trunk keeps 1.39 um from the
+nearest MIM. Both of the kit's decks pass.
+
+Bottom-plate vias under the MIM
+-------------------------------
+
+The first bottom-plate via2 of each unit sat under the middle of its MIM, which
+gave 193 capm.8 markers (MiM cap spacing to via2, same scratch DRC run). The via now sits
+between the MIM and the unit's own via3 strap, on the plate's margin.
+
+Vias of two rows on one track
+-----------------------------
+
+Where a column of one row met a column of the row across the channel within a
+via's pitch on the same track (the tail track under the input pair, the vdd track
+between the fold sources and the loads), the two via1 cuts were 0.03 um apart
+(8 via.2 markers, scratch DRC run of the op-amp). The second column now joins the
+first one's via on metal1. Stacked vias that land alone on metal3 also fell under
+its minimum area and now get a 0.5 um pad.
+
+Common-mode overshoot of the extracted core
+-------------------------------------------
+
+The first extracted core raised the output common-mode overshoot after the 10 mV
+step of vcm from 0.35 to 2.8 % (amplify) and 3.6 % (sampling) at ss_cold, and to
+3.9 and 4.6 % at ff_hot, against a limit of 5 % (loop bench of the converter's
+configuration on the extracted core). The sense node cms had 18 fF to quiet nets:
+13 fF to vss, mostly from a 100 um metal2 track across the op-amp and from the
+sense capacitors' bottom plates, and 5.4 fF to vcm from the track beside it. In
+the sampling case at ff_hot the sensed level lagged the output common mode while
+it rose, and the loop drove the output past its final value. The same deck with
+the quiet capacitance of cms deleted from the extracted netlist gave 1.2 %; with
+the strays of vcmfb, cref and ctail deleted instead it gave 4.4 %, and with those
+of vcm 4.6 %, so the sense node was the cause (scratch runs of the sampling case).
+
+cms now runs on metal4 between an outp and an outn line, each sense capacitor has
+a plate of its own output under it in place of the substrate, and vcm no longer
+runs beside it. That leaves 6.4 fF to quiet nets and adds 19.5 fF to each output,
+which acts as more sense capacitance. The overshoot is now 1.4 % (amplify) and
+1.9 % (sampling) at ss_cold, and 1.9 and 2.2 % at ff_hot (same bench).

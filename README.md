@@ -7,9 +7,11 @@ comparators. The stage capacitor ratio errors and the converter offset are measu
 on-chip logic and removed from the codes, after Lee's digitally self-calibrated
 pipelined algorithmic ADC (sections III and IV).
 
-Everything here is schematic level: the analog blocks are hand-written SPICE on the
-kit's devices, and the logic is synthesisable SystemVerilog that runs in ngspice
-through d_cosim. Nothing is drawn yet.
+The analog blocks are hand-written SPICE on the kit's devices, and the logic is
+synthesisable SystemVerilog that runs in ngspice through d_cosim. The stage core
+(madra_mdac with its op-amp) is also drawn: `make layout` runs layout/madra_mdac.tcl in
+Magic, and the benches that list the core simulate its extracted netlist. The other
+blocks are schematics.
 
 ## Block diagram
 
@@ -52,7 +54,8 @@ decision, d11, during the next conversion's sampling phase.
 
 ## Results
 
-All figures are schematic simulations (no block is drawn). They come from one run of
+All figures are schematic simulations, made before the stage core was drawn (the
+datasheet lists the extracted core's figures). They come from one run of
 `.ci/run` on a fresh clone of commit 63bf6eb with an empty HOME, on 2026-12-20
 (`signoff run signoff/madra.toml`, ending SIGNOFF OPEN; its table is
 `build/signoff/madra/spec/table.md`). Mismatch samples use signoff's fixed seeds. The
@@ -88,7 +91,7 @@ runs of the conversion bench in that CI run.
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA,
-the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the
+Magic and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the
 project's sign-off command. signoff's last line is its verdict: only **SIGNOFF PASS**
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, each row with its reason.
@@ -98,8 +101,10 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 ```
 make sim      # the whole converter on transistors at tt (signoff sim, conversion bench)
 make test     # unit tests, then signoff run signoff/madra.toml, whole
+make layout   # the stage core's GDS in build/layout (also part of make build)
+signoff run signoff/madra_mdac.toml   # the core's DRC, LVS, residue row and planted layout fault
 ```
 
 `make bench BENCH=settling CORNER=ss_cold` runs one bench at one corner. CI runs
 `.ci/run`, which checks the tools, installs the Python packages, builds the logic
-(`make build`) and runs `make test`. On this machine (8 cores) it took 1538 s.
+and the core's layout (`make build`) and runs `make test`. On this machine (8 cores) it took 1538 s.
