@@ -2,6 +2,7 @@
 
 PYTHON   ?= python3
 CONFIG   := signoff/madra.toml
+CORE_CONFIG := signoff/madra_mdac.toml
 CORNER   ?= tt
 CORES    ?= $(shell nproc)
 BUILD    := build
@@ -49,8 +50,10 @@ bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration, whole: the converter (kind models) and the drawn core (kind analog)
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 test: unit signoff
 

@@ -32,7 +32,9 @@ Xoff voff vss vss vdd vdd onb sky130_fd_sc_hd__inv_2
 
 * ONE CASE
 * The stage amplifies a zero residue, samples vin for a full phase and amplifies it with the
-* decision given (dp, dn or dz) for a normal amplify phase. The next stage samples its output.
+* decision given (dp, dn or dz) for a normal amplify phase. The next stage samples its output. The
+* comparators that also load the output in the converter are left out: the figure is read from
+* settled outputs, which their few fF do not move.
 .subckt residue_case outp outn vdd vrefp vrefn vcm vin=0 dp1=0 dn1=0 dz1=0
 Vinp_src inp_src 0 PWL(0 {vcm} {2*half-50n} {vcm} {2*half-50n+edge} {vcm+vin/2})
 Rinp inp_src inp 50
@@ -45,7 +47,10 @@ Xamp amp ampb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l1
 Xdp dp dpb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l3={dp1}
 Xdn dn dnb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l3={dn1}
 Xdz dz dzb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l1=1 l3={dz1}
-Xbias ibias ibias_next vdd 0 madra_bias
+* The core alone: each op-amp takes the bias generator's output current at this corner from a
+* bench source with the generator's 2 Mohm output resistance.
+Ibias vdd ibias {ibias}
+Rbias vdd ibias 2Meg
 Xdut inp inn outp outn outp outn vrefp vrefn vcm ibias rst rstb smp smpb 0 vdd 0 vdd dz dzb
 + amp ampb dp dpb dn dnb vdd 0 madra_mdac
 
@@ -54,12 +59,11 @@ Xrst_next rst_next rstb_next vdd 0 phase_drive t1={2*half-early} t2={3*half+gap}
 Xsmp_next smp_next smpb_next vdd 0 phase_drive t1={2*half-gap} t2={3*half+gap} l0=1 l2=1
 Xamp_next amp_next ampb_next vdd 0 phase_drive t1={2*half+gap} t2={3*half-gap} l1=1
 Xdz_next dz_next dzb_next vdd 0 phase_drive t1={2*half+gap} t2={3*half-gap} l1=1
+Ibias_next vdd ibias_next {ibias}
+Rbias_next vdd ibias_next 2Meg
 Xnext outp outn next_outp next_outn next_outp next_outn vrefp vrefn vcm ibias_next rst_next rstb_next
 + smp_next smpb_next 0 vdd 0 vdd dz_next dzb_next amp_next ampb_next 0 vdd 0 vdd vdd 0
 + madra_mdac
-Xladder vrefp vrefn th_hi th_lo 0 madra_ladder
-Xcomp_hi outp outn th_hi th_lo 0 q_hi qb_hi vdd 0 madra_comparator
-Xcomp_lo outp outn th_lo th_hi 0 q_lo qb_lo vdd 0 madra_comparator
 .ends residue_case
 
 * CASES
