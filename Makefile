@@ -7,7 +7,7 @@ BUILD    := build
 RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
-.PHONY: all build rtl synth sim bench unit test signoff plots clean
+.PHONY: all build rtl synth sim bench unit test signoff plots comparator-record d11-kick-plot clean
 
 all: build
 
@@ -45,6 +45,21 @@ test: unit signoff
 # make plots RUNS="tt=build/signoff/madra/spec/conversion/tt ss_cold=..."
 plots:
 	$(PYTHON) -m madra.plots doc/plots/conversion.png $(RUNS)
+
+# Comparator offset record outside CI: twenty mismatch samples of the comparator bench at ss_cold
+comparator-record:
+	mkdir -p $(BUILD)
+	signoff sim -j 1 $(CONFIG) comparator --corner ss_cold --samples 20 --out $(BUILD)/comparator-record \
+		> $(BUILD)/comparator-record.txt || (cat $(BUILD)/comparator-record.txt; exit 1)
+	cat $(BUILD)/comparator-record.txt
+
+# Stage B's final decision at ss_cold for +0.71 V (needs matplotlib): a conversion run, its deck
+# rerun with the comparator nodes saved, and the plot. The waveform stays under build/.
+D11_KICK := $(BUILD)/d11-kick
+d11-kick-plot:
+	signoff sim $(CONFIG) conversion --corner ss_cold --samples 0 --out $(D11_KICK)/run
+	$(PYTHON) -m madra.kickplot wave $(D11_KICK)/run/spec/conversion/ss_cold $(D11_KICK)/wave
+	$(PYTHON) -m madra.kickplot plot $(D11_KICK)/wave/d11_kick.raw doc/plots/d11_kick_ss_cold.png
 
 clean:
 	rm -rf $(BUILD)

@@ -33,15 +33,17 @@ Xmdac inp inn outp outn outp outn vrefp vrefn vcm ibias rst rstb smp smpb c1r c1
 
 * COMPARATOR MUX
 * sel high points the comparators at the stage's own output (the final decision of stage B);
-* stage A ties it low. Minimum LVT gates: the load is two comparator inputs of a few fF.
-XMCIPn inp selb cinp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCIPp inp sel cinp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCINn inn selb cinn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCINp inn sel cinn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCOPn outp sel cinp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCOPp outp selb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCONn outn sel cinn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCONp outn selb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage A ties it low. The strobe draws a few fC from cinp and cinn within 0.2 ns, so each leg is
+* a 6/0.15 NMOS and 12/0.35 PMOS LVT pair, under 1.3 kohm from 0.5 to 1.3 V at ss_cold, and the
+* kick is shared with the 1.65 pF on the source before the latch decides.
+XMCIPn inp selb cinp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCIPp inp sel cinp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCINn inn selb cinn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCINp inn sel cinn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCOPn outp sel cinp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCOPp outp selb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCONn outn sel cinn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCONp outn selb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * COMPARATORS
 Xcomp_hi cinp cinn th_hi th_lo cclk qhi qhib vdd vss madra_comparator

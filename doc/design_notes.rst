@@ -119,3 +119,104 @@ phase), and the change reaches the switches 0.4 to 0.5 ns after the edge, close 
 when the top-plate switch of that phase opens (0.5 ns at tt). The conversion bench
 passes at every corner, but the margin is small; it goes with the timing work on
 the final decision above.
+
+Final decision lost to comparator kickback
+------------------------------------------
+
+The comparator bench settles the open entry above: the cause is kickback through the
+comparator mux, not the phase edge. The bench puts one stage's comparator pair behind
+its mux, with the ladder, on 1.65 pF sources of 500 ohm, strobes once per half-cycle
+and ramps the input across each threshold. With the first comparator the strobe on
++0.305 V pulled the mux output 86 mV down differentially and 91 mV in common mode at
+ss_cold (71 and 84 mV at tt), and comp_hi decided 0 at both corners. The trip points
+sat at +-0.359 V at ss_cold and +-0.300 V at tt, 159 mV and 100 mV farther from zero
+than +-0.2 V on both comparators (nominal models, the bench with its ramps widened). On
+stiff inputs the same comparators tripped within 3 mV of +-0.2 V.
+
+The saved waveform shows why. In reset the shared tail floats up to 0.63 V and the
+input devices are off. The strobe pulls the tail to 0.08 V within 0.1 ns, and the
+channels that form draw about 3 fC from each signal input, more from the higher one.
+The mux (1/0.35 NMOS and 2/0.35 PMOS LVT) reached 8.3 kohm at 0.9 V and ss_cold, so
+the charge stayed on the comparator input for most of the decision. The threshold
+inputs sit on decoupled taps and hardly move. The signal is therefore attenuated
+against the threshold, and its common mode drops, which lowers the overdrive of the
+signal pair alone. Both push the trip points outward.
+
+The fixes, each checked at ss_cold on an earlier version of the bench with 100 ns
+between strobes (nominal, comp_hi):
+
+- Mux legs of 6/0.15 NMOS and 12/0.35 PMOS LVT, at most 1.21 kohm from 0.5 to 1.3 V at
+  ss_cold. With the first comparator this left 24 mV.
+- Cascodes between each side of the input stage and fn or fp, so the precharged nodes'
+  fall no longer couples into the inputs: 19 mV.
+- A neutralising device of the input device's size on each signal input, with source and
+  drain on the strobe, which gives back its channel charge as the strobe rises: 3.5 mV
+  with the 2/0.5 pair.
+
+Driving the neutralising devices from the strobe delayed by one more inverter put their
+charge inside the integration and moved the trip points 72 mV inward, so they stay on
+the strobe itself. Turning the input pair on before the latch, with the precharge held
+by a delayed strobe, let fn and fp fall to 0.2 and 0.5 V through the 0.42 um precharge
+devices before the latch started, and comp_hi decided wrongly; that was dropped. The
+neutralising devices release their charge early in the strobe edge, before the tail
+conducts, so the mux output now rises 64 mV (44 mV in common mode) at the strobe edge
+and dips at most 22 mV while the latch decides (ss_cold, +0.305 V). The trip points
+include both. In nominal runs of the bench (``signoff sim signoff/madra.toml comparator
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0``) they lie within 6.4 mV of +-0.2 V at
+every corner, and the decision near a trip point takes 0.90 ns at tt and 1.29 ns at
+ss_cold. The larger mux puts 10.2 um2 of gate on each select line of stage B instead of
+2.1 um2, and the neutralising devices add 4 um2 of gate a comparator to the strobe line
+(2.0 um2 before).
+
+In the converter at ss_cold (``make d11-kick-plot``, which reruns the conversion deck
+with stage B's comparator nodes saved and draws ``doc/plots/d11_kick_ss_cold.png``) the
+input +0.71 V now leaves r10 = +0.356 V, and d11 = 1. The mux output rises 76 mV at the
+strobe edge and falls 10 mV below its earlier value while comp_hi decides, which it
+does 1.6 ns after the falling clock edge, 0.4 ns before phase 1 falls. Stage B's output
+moves 15 mV.
+
+Comparator offset at ss_cold
+----------------------------
+
+A smaller pair (1/0.35 with cascodes) also stopped the kick, but three mismatch samples
+at ss_cold on stiff inputs (six trip points) gave an offset sigma of about 24 mV, over
+the 20 mV budget.
+
+With 20 mV put in series with single gates of the bench's comparator at ss_cold, the
+trip point moved 38 mV for an input device on the higher gate of its side, under 2 mV
+on the lower gate, 8 mV for a latch PMOS and 4 mV for a reset device. At ss_cold a
+0.8 V gate is close to threshold, so the device on the higher gate carries the
+comparison. The input devices are now 4/0.5 and the reset devices 2/0.35, which halves
+the weight of the LVT latch PMOS (15 mV sigma each). Over 20 mismatch samples at ss_cold
+(``make comparator-record``) the trip point of comp_hi has a mean of +6.1 mV and a sigma
+of 11.1 mV, that of comp_lo -2.6 mV and 9.4 mV; the worst samples are +29.4 and
+-26.3 mV. The d11 check of the conversion bench now excuses residues within 40 mV of a
+threshold, the larger magnitude of mean +- 3 sigma in that record, instead of 60 mV.
+The CI rows take eight samples at tt and at ss_cold and hold mean +- 3 sigma within
++-60 mV and every decision within 3 ns. Their worst figures were 47.9 mV (a margin of
+12.1 mV) and 1.18 ns (1.82 ns), both at ss_cold.
+
+Thresholds pulled inward by the strobe
+--------------------------------------
+
+With the larger threshold pairs the tt trip points sat 10.6 mV inside +-0.2 V. On
+stiff comparator inputs they stayed there (11.6 mV), and with stiff taps as well they
+came within 2.6 mV. One stage's strobe drew about 15 fC from each 1 pF tap and pulled
+the tap difference down 5.4 mV while the latch decided, and d1 and d11 share an edge,
+so both stages draw at once in the converter. The tap decoupling is now 3.9 pF (44 by
+44 um of MIM per tap), which cut the pull to 1.5 mV; the nominal trip points are those
+of the entry above.
+
+Conversion error moved by one code
+----------------------------------
+
+After these changes the conversion bench gave d11_errors = 0 at ss_cold and tt, but
+error_lsb rose from 0.401 to 0.625 at both (``signoff sim signoff/madra.toml
+conversion --corner ss_cold --samples 0``, and the same at tt). Only one code changed
+against an ideal quantizer with the run's 0.103 % gain error: +0.22 V reads 653 where
+652.95 would floor to 652. With the old comparators tripping near +0.30 V, that input
+took d1 = 0 and a first residue of 0.44 V; now it takes d1 = 1 and 0.04 V. The
+uncalibrated op-amp gain error (up to 7e-4) on a 0.4 V smaller residue moves the result
+by about 0.1 LSB, enough to cross a code boundary that lay 0.05 LSB away. Like the
+0.401 before it, the figure is set by where the twelve inputs fall between codes. Power
+at tt went from 1.393 to 1.398 mW.

@@ -1,7 +1,9 @@
 """Check of the final decision d11 against the residue r10 that it was taken on."""
 
 THRESHOLD_V = 0.2     # comparator thresholds, +-Vref/4 differential
-TOLERANCE_V = 0.06    # three sigma of the comparator offset budget
+# Largest |mean +- 3 sigma| of the two trip points over 20 mismatch samples of the comparator
+# bench at ss_cold (make comparator-record): 39.4 mV, comp_hi.
+TOLERANCE_V = 0.04
 
 
 def expected_decision(residue_v):

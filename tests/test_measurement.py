@@ -80,6 +80,14 @@ def test_disagreements_flag_a_stale_or_flipped_decision():
     assert decisions.disagreements(residues[::-1], taken[::-1]) == [0, 3]
 
 
+def test_tolerance_is_near_three_sigma_of_the_comparator_offset():
+    # r10 = +0.305 V taken as 0 and misses 45 mV past a threshold are flagged, 25 mV ones are not
+    residues = [0.305, 0.245, 0.225, -0.245, -0.175]
+    taken = [0, 0, 0, 0, -1]
+    assert decisions.disagreements(residues, taken) == [0, 1, 3]
+    assert decisions.disagreements(residues[::-1], taken[::-1]) == [1, 3, 4]
+
+
 def test_disagreements_refuse_garbage():
     with pytest.raises(ValueError):
         decisions.disagreements([0.1], [2])
