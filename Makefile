@@ -58,11 +58,12 @@ signoff:
 
 test: unit signoff
 
-# Records too long for CI, results in build/records (about 25 and 20 minutes on 8 cores)
+# Records too long for CI, results in build/records: every bench at the crossings of the
+# specification's ranges, and a longer mismatch record at ss_cold (with the comparator's below)
 crossings: build
 	$(PYTHON) -m madra.records crossings -j $(CORES)
 
-mismatch-record: build
+mismatch-record: build comparator-record
 	$(PYTHON) -m madra.records mismatch -j $(CORES)
 
 # Datasheet plot from finished conversion runs (needs matplotlib):

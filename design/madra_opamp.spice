@@ -1,17 +1,17 @@
 .subckt madra_opamp inp inn outp outn vocm ibias vdd vss
 * UNIT COPIES
-* m= stays on the mirrors and current sources below. Their mismatch moves only the op-amp's
-* offset, which the unity-gain sampling phase stores on the capacitors and cancels, or its
-* currents by a few percent. ngspice gives all copies of one instance a single draw sized for one
-* unit, which overstates that spread and errs on the slow side in the settling samples. The
+* m= stays on the mirrors and current sources below, whose mismatch moves only the op-amp's offset
+* (stored and cancelled by the unity-gain sampling phase) or its currents by a few percent. ngspice
+* gives all copies of one instance a single draw, so each also carries mult= of the same count,
+* which the kit's models use to size that draw for the whole set rather than for one unit. The
 * input pair and the common-mode pair, whose matching sets a figure, are separate instances.
 
 * BIAS
 * Two 2/1 units of 5 uA; every NMOS mirror is built of this unit so that narrow-width
 * effects cancel in the ratios.
-XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * Ten units, 50 uA of tail.
-XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 * One unit, 5 uA for each bias branch.
 XMB1 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,11 +53,11 @@ XM1NB f1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=2
 * FOLD SOURCES
 * Fixed 20 uA, four units as XMPF. It stays below the 25 uA sink, so the first-stage outputs fall
 * when the input pair and the common-mode amplifier are both off at power-up.
-XM7PA f1p vbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XM7NA f1n vbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XM7PA f1p vbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+XM7NA f1n vbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * Three units as XMCD, 30 uA when the common-mode loop is balanced.
-XM7PB f1p vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3
-XM7NB f1n vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3
+XM7PB f1p vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XM7NB f1n vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
 
 * CASCODES
 * 25 uA at 1 uA/um.
@@ -67,16 +67,16 @@ XM5N o1n vbpc f1n vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=
 XM10P o1p vbnc s1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM10N o1n vbnc s1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Five units, 25 uA.
-XM9P s1p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-XM9N s1n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
+XM9P s1p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
+XM9N s1n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
 
 * SECOND STAGE
 * 100 uA at about 0.1 V of overdrive; its 0.75 V gate keeps the folded cascode well saturated.
 XM11P outp o1p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM11N outn o1n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 20 PMOS units, 100 uA; at 1.25 uA/um it stays saturated with the output at 1.3 V and 1.71 V.
-XM13P outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
-XM13N outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
+XM13P outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+XM13N outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 
 * COMPENSATION
 * About 2.2 kohm, three times 1/gm of the second stage: the zero lies near 80 MHz in the left
@@ -100,7 +100,7 @@ XCSN outn cms sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 mult=1
 
 * COMMON-MODE AMPLIFIER
 * Four units, 20 uA.
-XMCT ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XMCT ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 * Narrow LVT pair: low gm/Id sets the common-mode crossover near 20 MHz with the 3:1 mirror.
 * Each side is two 1/0.5 devices, drawn as a common-centroid quad.
 XMC1A vcmfb cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

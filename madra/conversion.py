@@ -95,9 +95,14 @@ def input_points(schedule, common_mode, sign):
     return points
 
 
+def supply_window(schedule):
+    """The stretch over which the supply current and the logic's power are averaged: the twelve conversions."""
+    return schedule.start(0), schedule.start(len(INPUTS_V) - 1) + CONVERSION_PERIODS * schedule.period
+
+
 def deck(schedule, header, netlist, vdd, common_mode):
     period = schedule.period
-    start, stop = schedule.start(0), schedule.start(len(INPUTS_V) - 1) + CONVERSION_PERIODS * period
+    start, stop = supply_window(schedule)
     lines = ["madra conversion", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "design" / "madra_stage.spice"}"', f'.include "{ROOT / "design" / "madra_adc.spice"}"', ""]
 
@@ -143,7 +148,10 @@ def deck(schedule, header, netlist, vdd, common_mode):
     for index in range(len(INPUTS_V)):
         lines.append(f".meas tran r10_{index:02d} find par('v(xadc.outp_b)-v(xadc.outn_b)') at={schedule.r10(index):.6g}")
     # KLU halves the run time of this circuit; no .noise runs in this deck
-    lines += ["", ".option klu", f".tran 0.5n {schedule.end:.6g} 0 5n uic", ".end", ""]
+    # d_cosim's A device makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
+    # analog devices at their usual 7, which halves the run time and leaves the codes as they were
+    lines += ["", ".option klu", f".tran 0.5n {schedule.end:.6g} 0 5n uic",
+              ".control", "set xtrtol=7", "run", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -164,9 +172,10 @@ def logged_conversions(log, schedule):
     return found
 
 
-def logic_power_mw(folder):
+def logic_power_mw(folder, window):
     done = subprocess.run([sys.executable, "-m", "madra.logic_power", str(folder / "madra_logic.vcd"),
-                           "--build", str(folder / "logic")], cwd=ROOT, stdout=subprocess.PIPE,
+                           "--build", str(folder / "logic"), "--window-ns", *(f"{edge * 1e9:.3f}" for edge in window)],
+                          cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)
     (folder / "logic_power.log").write_text(done.stdout)
     if done.returncode != 0:
@@ -209,7 +218,7 @@ def main():
     residues = [values[f"r10_{index:02d}"] for index in range(len(INPUTS_V))]
     final_decisions = [entry.decisions[10] for entry in conversions]
     supply_mw = power.supply_power_mw(vdd, values["supply_current"])
-    logic_mw = logic_power_mw(folder)
+    logic_mw = logic_power_mw(folder, supply_window(schedule))
     gain, _ = linearity.best_line(INPUTS_V, codes)
     print(f"error_lsb = {linearity.line_error_lsb(INPUTS_V, codes):.4f}")
     print(f"unquantized_error_lsb = {linearity.line_error_lsb(INPUTS_V, unquantized):.4f}")

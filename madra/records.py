@@ -3,7 +3,7 @@ longer mismatch record at ss_cold. Each writes its own signoff configuration und
 and runs `signoff sim` on it; the results land in that folder's spec/table.md and spec/values.csv.
 
     python3 -m madra.records crossings [-j CORES]
-    python3 -m madra.records mismatch [-j CORES]
+    python3 -m madra.records mismatch [-j CORES]   (settling and conversion; the comparator has its own target)
 """
 
 import argparse
@@ -31,7 +31,7 @@ CROSSING_BENCHES = ["settling", "loop", "noise", "startup", "edges", "comparator
 
 # MISMATCH RECORD
 MISMATCH_CORNER = "ss_cold"
-MISMATCH_RUNS = [("comparator", 24), ("settling", 20), ("conversion", 3)]
+MISMATCH_RUNS = [("settling", 20), ("conversion", 3)]
 
 
 def value(item):

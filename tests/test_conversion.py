@@ -165,3 +165,22 @@ def test_log_gives_the_stage_errors(program, tmp_path):
     found = conversion.logged_conversions(log, conversion.Schedule(PERIOD_S))
     for value, entry in zip(conversion.INPUTS_V, found):
         assert entry.unquantized_lsb == pytest.approx(512 + 512 * value / VREF_V, abs=0.5)
+
+
+def test_logic_power_is_averaged_over_the_supply_window(monkeypatch, tmp_path):
+    schedule = conversion.Schedule(400e-9)
+    start, stop = conversion.supply_window(schedule)
+    text = conversion.deck(schedule, "header.spice", "cells.spice", 1.8, 0.9)
+    meas = re.search(r"\.meas tran supply_current avg vsup#branch from=(\S+) to=(\S+)", text)
+    assert (float(meas.group(1)), float(meas.group(2))) == pytest.approx((start, stop), rel=1e-5)
+
+    seen = {}
+
+    def fake_run(command, **kwargs):
+        seen["command"] = command
+        return subprocess.CompletedProcess(command, 0, stdout="logic_mw = 0.0500\n")
+
+    monkeypatch.setattr(conversion.subprocess, "run", fake_run)
+    assert conversion.logic_power_mw(tmp_path, (start, stop)) == pytest.approx(0.05)
+    window = seen["command"][seen["command"].index("--window-ns") + 1:][:2]
+    assert [float(edge) for edge in window] == pytest.approx([start * 1e9, stop * 1e9], abs=1e-3)
