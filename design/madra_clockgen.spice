@@ -28,8 +28,8 @@ XMRAW2pb raw2 gap1 raw2_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.
 * early1 opens the top-plate switches. Its falling edge runs through two delays: the lead delay
 * fires the strobe of the comparators that read this stage's input, once the top plate is open,
 * and the lag delay lets the late phase (bottom plate, feedback) fall only after they have
-* resolved. Lead: 0.42/1.5 and 0.42/0.75 um inverters, about 1.1 ns at tt. Lag: 0.42/2.3 and
-* 0.42/1.15 um, about 2.5 ns at tt. Gap: 0.42/2.7 and 0.42/1.35 um, a 3.5 ns gap at tt.
+* resolved. Lead: 0.42/1.5 and 0.42/0.75 um inverters, about 1.1 ns at tt. Lag and gap: 0.42/2.7
+* and 0.42/1.35 um, about 3.5 ns each at tt.
 XME1An early1_n raw1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XME1Ap early1_n raw1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME1Bn early1 early1_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -38,10 +38,10 @@ XMLD1An lead1a early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0
 XMLD1Ap lead1a early1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD1Bn lead1 lead1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD1Bp lead1 lead1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG1An lag1a lead1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG1Ap lag1a lead1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG1Bn lag1 lag1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG1Bp lag1 lag1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1An lag1a lead1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1Ap lag1a lead1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1Bn lag1 lag1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG1Bp lag1 lag1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLT1na late1_n early1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMLT1nb late1_n lag1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMLT1pa lt1_x early1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,10 +72,10 @@ XMLD2An lead2a early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0
 XMLD2Ap lead2a early2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD2Bn lead2 lead2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLD2Bp lead2 lead2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG2An lag2a lead2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG2Ap lag2a lead2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG2Bn lag2 lag2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLG2Bp lag2 lag2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2An lag2a lead2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2Ap lag2a lead2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2Bn lag2 lag2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLG2Bp lag2 lag2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLT2na late2_n early2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMLT2nb late2_n lag2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMLT2pa lt2_x early2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

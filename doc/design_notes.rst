@@ -412,3 +412,15 @@ uncalibrated op-amp gain error (up to 7e-4) on a 0.4 V smaller residue moves the
 by about 0.1 LSB, enough to cross a code boundary that lay 0.05 LSB away. Like the
 0.401 before it, the figure is set by where the twelve inputs fall between codes. Power
 at tt went from 1.393 to 1.398 mW.
+
+Restoring trtol beside the co-simulation
+----------------------------------------
+
+ngspice cuts the truncation-error factor trtol from 7 to 1 for the whole circuit
+when an XSPICE device (here the d_cosim logic) is present, so the conversion bench
+takes smaller steps than any other bench. With ``set xtrtol=7`` a 5 us slice of the
+conversion ran in half the time (scratch runs at tt, 177 s against 361 s with the
+extracted core), but the whole conversion then calibrated stage B's ratio error as
+0.031 instead of -0.0006 and read 1023 for an input of +0.71 V (scratch rerun of
+the tt conversion deck of commit f201cc5 with only that line added). The bench
+keeps trtol at 1.

@@ -148,10 +148,9 @@ def deck(schedule, header, netlist, vdd, common_mode):
     for index in range(len(INPUTS_V)):
         lines.append(f".meas tran r10_{index:02d} find par('v(xadc.outp_b)-v(xadc.outn_b)') at={schedule.r10(index):.6g}")
     # KLU halves the run time of this circuit; no .noise runs in this deck
-    # d_cosim's A device makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
-    # analog devices at their usual 7, which halves the run time and leaves the codes as they were
-    lines += ["", ".option klu", f".tran 0.5n {schedule.end:.6g} 0 5n uic",
-              ".control", "set xtrtol=7", "run", ".endc", ".end", ""]
+    # ngspice cuts trtol from 7 to 1 beside d_cosim's A device. Restoring it with xtrtol=7 halved the
+    # run time but corrupted the calibration (stage B's ratio error read 0.03), so it stays at 1.
+    lines += ["", ".option klu", f".tran 0.5n {schedule.end:.6g} 0 5n uic", ".end", ""]
     return "\n".join(lines)
 
 
