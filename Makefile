@@ -9,12 +9,12 @@ BUILD    := build
 RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
-.PHONY: all build rtl synth layout layout-plot sim bench unit test signoff plots crossings mismatch-record \
+.PHONY: all build rtl synth layout extract layout-plot sim bench unit test signoff plots crossings mismatch-record \
         comparator-record d11-kick-plot clean
 
 all: build
 
-build: rtl synth layout
+build: rtl synth layout extract
 
 # Logic, compiled for Icarus and synthesised for the power estimate
 rtl: $(BUILD)/rtl/madra_cosim.vvp
@@ -35,6 +35,14 @@ $(BUILD)/layout/madra_mdac.gds: layout/madra_mdac.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/madra_mdac.tcl
 	test -s $@
+
+# The drawn core extracted by signoff, its parallel fingers merged into one device each for the
+# benches (signoff checks this netlist against the schematic before simulating it)
+extract: $(BUILD)/extracted/madra_mdac_merged.spice
+
+$(BUILD)/extracted/madra_mdac_merged.spice: $(BUILD)/layout/madra_mdac.gds madra/fingers.py
+	signoff extract -D core_netlist= $(CORE_CONFIG) madra_mdac
+	$(PYTHON) -m madra.fingers $(BUILD)/extracted/madra_mdac.spice $@
 
 # Datasheet picture of the drawn core (needs the klayout module of PYTHON_EXE)
 layout-plot: layout
