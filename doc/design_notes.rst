@@ -424,3 +424,21 @@ extracted core), but the whole conversion then calibrated stage B's ratio error 
 0.031 instead of -0.0006 and read 1023 for an input of +0.71 V (scratch rerun of
 the tt conversion deck of commit f201cc5 with only that line added). The bench
 keeps trtol at 1.
+
+Extracted core doubled the conversion's run time
+------------------------------------------------
+
+With the drawn core, the tt conversion took 2080 s of ngspice time against about
+1000 s on the schematic core (``signoff sim signoff/madra.toml conversion --corner
+tt`` on commit f201cc5 and on commit 72d5384). Magic writes every finger of a
+multi-finger transistor as a device of its own, so each core had 235 transistors to
+evaluate where the schematic had about 60 instances (m= copies count once); the
+583 wiring capacitors cost nothing measurable (a 5 us slice of the same deck took
+383 s without them and 361 s with them). The benches now simulate the extraction
+with the parallel fingers of each transistor merged into one instance carrying m=
+and mult= of their count and the fingers' junctions (``madra/fingers.py``, 72
+transistors a core). signoff checks that netlist against the schematic and its
+capacitance against Magic's before any bench uses it. The same 5 us slice took
+218 s, against 233 s on the schematic core. mult= sizes the kit's mismatch draw for
+the whole set, so a merged transistor still varies as its full area does; the
+schematic's m= copies carry it too now.
