@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work started, by reading and hand calculation
 against the specification and the locked limits; nothing was simulated in the review.
-A second reading of the plan added the cases S1 to S5. The table keeps each finding,
+A second reading of the plan added the cases S1 to S5. A review of the first landed
+converter (its netlists, benches, logic and measurement code, a CI rerun and further
+conversion runs) added the cases L1 to L9, and we added one row of our own (P1) for a
+figure of the plan's review that our benches contradict. The table keeps each finding,
 its severity, what was done about it and the test or run that covers it now. Where
 the cover is still missing, the finding stands in ``signoff/pending``.
 
@@ -104,10 +107,10 @@ fault from the benches.
      - Stray capacitance from an output to its summing node scales the residue by
        C1/(C1 + Cf) in the amplify phase; calibration measures a only.
      - medium
-     - Not built: the model's residue gain must come from settled outputs of the
-       extracted core at two inputs with the same d. Cf is to be budgeted near
-       0.3 fF once the core is drawn.
-     - pending (linearity model, drawn core).
+     - The core is drawn with stray-cancelling dummy gates (L3), and its residue
+       gain is measured from settled outputs at two inputs with the same d, with a
+       third case at another d for a. The model that takes G is not built yet.
+     - residue_gain row of the core's configuration; pending (linearity model).
    * - S4
      - d11 was captured on its own strobe edge, so a stale or dead d11 moved codes
        by at most 0.5 LSB and no row noticed.
@@ -124,3 +127,106 @@ fault from the benches.
        unity gain, integrated across the sampling capacitors; the switch kT/C is
        part of that run and is not added again.
      - noise row.
+   * - L1
+     - d11 lost to comparator kickback through the comparator mux: at ss_cold the
+       mux output dipped from 0.305 to 0.225 V differential at the strobe and
+       r10 = +0.305 V was decided as 0; the same miss at tt, at a crossing and in a
+       tt mismatch sample.
+     - high
+     - Fixed at the cause: a mux of 6/0.15 NMOS and 12/0.35 PMOS LVT per leg
+       (1.2 kohm at most at ss_cold against 8.3 kohm), cascodes between the
+       comparator's input pair and its precharged nodes, neutralising devices on
+       the signal inputs, 3.9 pF on each ladder tap. The d11 tolerance is cut from
+       60 to 40 mV, the three-sigma bound of the comparator bench's 20-sample
+       ss_cold record.
+     - conversion_d11 at every corner and conversion_d11_mismatch (three tt
+       samples); comparator rows; ``doc/plots/d11_kick_ss_cold.png``.
+   * - L2
+     - Strobes resolved 0.2 to 0.3 ns before the phase edge they depend on, and
+       logic controls reached the switches about when the top plate of their phase
+       opened.
+     - high
+     - The strobe fires a lead delay after the top plates open and the late phase
+       (bottom plates, feedback) falls a further lag delay later. Each logic control
+       changes on the clock edge half a period from the top-plate edge of the phase
+       it last served, every switch it drives is gated by its phase, and the input
+       mux conducts only while its stage samples. A first fix that delayed both
+       phases behind the strobes let the kick reach the sampled input and cost
+       0.5 % of gain; it is in the design notes.
+     - Project rows edge_strobes and edge_controls (edges bench, every corner,
+       at least 1 ns).
+   * - L3
+     - Stray capacitance from an output to its summing node scales the residue by
+       C1/(C1 + Cf) and is not calibrated; about 0.3 to 0.5 fF from the reset
+       gate alone.
+     - medium
+     - Off-state dummy gates of the reset gate's geometry from sump to fbn and
+       from sumn to fbp, drawn as mirror images of the reset gates; summing nodes
+       on metal4 with vss beside and under them. The extracted core leaves 0.012
+       and 0.024 fF of net stray.
+     - residue_gain, the row of the core's own configuration (1 - G at most 7e-4,
+       extracted, every corner).
+   * - L4
+     - Comparator offset sampled only on three tt dies, where kick and input
+       common mode weigh least; a d11 tolerance of 6.5 sigma.
+     - medium
+     - A comparator bench with the stage's mux and ladder taps, one strobe per
+       input step, eight samples at tt and at ss_cold in CI and a 20-sample record
+       at ss_cold.
+     - Project rows comparator_offset_hi, comparator_offset_lo (mean and three
+       sigma within 60 mV), comparator_decision, comparator_reversals.
+   * - L5
+     - m= copies draw one mismatch sized for a single device, so XM13P (m=20)
+       drew 4.5 times the spread of twenty devices; no settling row on mismatch.
+     - medium
+     - Every set whose matching sets a figure is drawn as separate instances (the
+       common-mode pair is now split in two per side); every remaining m= set also
+       carries mult= of its count, which sizes the kit's draw for the whole set.
+       The extracted core's merged fingers carry the same pair of parameters.
+     - settling_mismatch (three tt samples) and the other mismatch rows.
+   * - L6
+     - The conversion figure sits at its own floor: an ideal quantizer with the
+       measured gain error scores 0.401 LSB on the twelve inputs.
+     - medium
+     - The logic's log carries the sum before the floor; the conversion bench
+       prints unquantized_error_lsb beside error_lsb.
+     - conversion bench; ``tests/test_conversion.py``.
+   * - L7
+     - Reset release and cal_start were not synchronised; a release inside the
+       recovery window of an edge could leave the sequence in a mixed state.
+     - medium
+     - Asynchronous assert and synchronous release through two flops in each edge
+       domain; cal_start and avg_log2 through two rising-edge flops.
+     - ``tests/rtl/tb_start.sv`` (52 cases, release and start at 16 phases and
+       within 50 ps of both edges) and a netlist test of the synchronisers. The
+       flow's recovery and removal checks wait for the flow script.
+   * - L8
+     - Measurement code that no test guarded: r10 one conversion early, the 4/3
+       noise factor as 3/4 and a halved offset scaling all passed; a zero supply
+       current printed 0 mW.
+     - medium
+     - Known-answer tests of the noise arithmetic, of the conversion schedule and
+       r10 instants against an Icarus run, of the co-simulation log's scalings; the
+       supply reading must be a load current; the logic's power is averaged over
+       the supply's window.
+     - ``tests/test_noise.py``, ``tests/test_conversion.py``,
+       ``tests/test_measurement.py``, ``tests/test_logic_power.py``.
+   * - L9
+     - Records: the logic rows' pending reason, one d11 miss reported where there
+       were two, two false comments, the leakage figure kept as a pending row.
+     - low
+     - signoff/pending names the logic bench around the model as what is missing;
+       the comments of ``benches/startup.sp`` (its diode load, now the op-amp's own
+       two 2/1 um devices) and ``design/madra_mdac.spice`` (the 4/0.35 reference
+       gates, 1.7 kohm at ss_cold, not under 1.6 kohm) are corrected; the leakage
+       figure is row P1.
+     - This table and signoff/pending.
+   * - P1
+     - The plan's review puts summing-node leakage at ff_hot under 10 nV; the loop
+       bench saw about 4 pA for each 10 um LVT switch at ff, 85 C, about 1 uV over
+       an amplify phase.
+     - low
+     - None needed: 1 uV is 0.06 % of an LSB. The review's figure is wrong, and
+       the plan's review is not ours to edit.
+     - loop bench (summing-node bias path sized for this leakage).
+
