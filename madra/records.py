@@ -67,6 +67,8 @@ def configuration(corners, samples):
     locked = load(project["include"])
     core = load("signoff/madra_mdac.toml")
     parts = [f'kind = "models"\nkit = "{locked["kit"]}"\n', table("models", locked["models"], array=False)]
+    if "vars" in project:
+        parts.append(table("vars", project["vars"], array=False))
     parts += [table("corner", dict(corner, params=PARAMS)) for corner in corners]
     parts.append(table("library", project["library"], array=False))
     parts += [table("cell", cell) for cell in project.get("cell", [])]
