@@ -44,12 +44,34 @@ and stage B amplifies; in phase 2 the roles swap. A conversion takes five cycles
 
 Each residue is r = (2 + a) v - (1 + a) d Vref with C2 = (1 + a) C1, Vref = 0.8 V
 differential and d = -1, 0 or +1 from two comparators at +-Vref/4. Comparator errors
-below Vref/4 are absorbed by the redundancy, so the comparators are strobed on the
-clock edge while the residue is still settling.
+below Vref/4 are absorbed by the redundancy, so a comparator may decide on a residue
+that is still settling.
+
+Every clock edge ends one phase in three steps, ordered by the clock generator's
+delays rather than by the edge alone:
+
+- The early phase falls about 0.6 ns after the edge and opens the top-plate
+  switches of the stage that was sampling, which fixes its sample.
+- A lead delay (about 1.1 ns at tt) later the strobe fires the comparators that read
+  that stage's input, so their kick lands after the sample is fixed.
+- A lag delay (about 3.5 ns at tt) after the lead, the late phase falls and opens the
+  bottom-plate switches and the feedback of the stage that was amplifying, after the
+  comparators reading its output have resolved. The next phase rises one gap delay
+  (about 3.5 ns) later.
+
+The edge-order bench holds these margins to at least 1 ns at every corner.
 
 The logic captures each decision on the clock edge after its strobe, from latches
 that hold it for a full cycle. Stage B's final decision d11 has its own latch pair
 and is captured with d1 of the next conversion on the edge that ends h2.
+
+Each switch control from the logic changes on the clock edge half a period away
+from the top-plate edge of the phase it last served: stage A's sampling source and
+stage B's force pair on the rising edge, stage A's force pair, stage B's sampling
+source and ``final`` on the falling edge. Every switch a control drives is gated by
+its phase, so a control only has to settle within the non-overlap gap (more than
+5 ns) before that phase begins. The input mux of a stage conducts only while the
+stage samples.
 
 Calibration
 -----------
@@ -61,8 +83,15 @@ residue phases, and averages each 2^k times (k from ``avg_log2``). The ratio err
 a = -(D_err - D_off). The decision weights are
 W_j = 2^-j (1 + a_j/2 - (1/2) sum_{i<j} a_i), the converter offset is stage A's
 offset conversion weighted in full, and the code is floor(512 + Y/LSB) saturated
-to 0 and 1023. With k = 0 the calibration takes 36 cycles and the first normal
-conversion samples on the 36th rising edge after the one that sees ``cal_start``.
+to 0 and 1023.
+
+``rst_n`` clears the logic at once and is released through two flops in each edge
+domain, so the logic leaves reset on the second rising edge after ``rst_n`` rises.
+``cal_start`` and ``avg_log2`` pass two rising-edge flops, so the third rising edge
+after the release is the first that can take ``cal_start``. Counting from the first
+rising edge that samples ``cal_start`` high (edge 0), ``cal_busy`` rises on edge 2,
+the first normal conversion samples on edge 3 + 35 2^k and its code is valid on edge
+9 + 35 2^k (edges 38 and 44 for k = 0).
 
 Pins of madra_adc
 -----------------

@@ -17,9 +17,10 @@ from madra import conversion
 INPUT_V = 0.71
 BEFORE_S = 10e-9
 AFTER_S = 10e-9
-PLOT_NS = (-0.2, 3.0)
+PLOT_NS = (-0.2, 8.0)
 SAVED = ["clk", "xadc.outp_b", "xadc.outn_b", "xadc.xb.cinp", "xadc.xb.cinn", "xadc.th_hi", "xadc.th_lo",
-         "xadc.strb", "xadc.p1", "xadc.xb.xcomp_hi.outa", "xadc.xb.xcomp_hi.outb", "xadc.xb.qhi", "xadc.xb.qlo"]
+         "xadc.strb", "xadc.p1", "xadc.xb.xcomp_hi.outa", "xadc.xb.xcomp_hi.outb", "xadc.xb.xcomp_lo.outa",
+         "xadc.xb.xcomp_lo.outb", "xadc.xb.qhi", "xadc.xb.qlo"]
 
 
 def falling_edge_s(period):
@@ -119,7 +120,6 @@ def plot(raw, output):
 
     residue = node("xadc.outp_b") - node("xadc.outn_b")
     mux = node("xadc.xb.cinp") - node("xadc.xb.cinn")
-    threshold = node("xadc.th_hi") - node("xadc.th_lo")
     common_mode = (node("xadc.xb.cinp") + node("xadc.xb.cinn")) / 2
     supply = node("xadc.strb").max()
 
@@ -127,20 +127,25 @@ def plot(raw, output):
     last = numpy.searchsorted(time_ns, PLOT_NS[1])
     above_hi, above_lo = node("xadc.xb.qhi")[last] > supply / 2, node("xadc.xb.qlo")[last] > supply / 2
     decision = 1 if above_hi else 0 if above_lo else -1
-    # r10 as the conversion bench reads it, 1 ns before the edge
+    # r10 as the conversion bench reads it, 1 ns before the edge; the comparator shown is the one
+    # whose threshold lies nearer
     r10 = numpy.interp(-1.0, time_ns, residue)
+    upper = r10 >= 0
+    threshold = (node("xadc.th_hi") - node("xadc.th_lo")) * (1 if upper else -1)
+    latch = "xadc.xb.xcomp_hi" if upper else "xadc.xb.xcomp_lo"
+    side = "hi" if upper else "lo"
     strobe = first_after(node("xadc.strb") > supply / 2, numpy.searchsorted(time_ns, 0.0), "strobe B")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.5, 5.5), sharex=True)
     top.plot(time_ns[shown], residue[shown], label="stage B output (r10)")
     top.plot(time_ns[shown], mux[shown], label="comparator input, after the mux")
-    top.plot(time_ns[shown], threshold[shown], "--", label="threshold +Vref/4")
+    top.plot(time_ns[shown], threshold[shown], "--", label=f"threshold {'+' if upper else '-'}Vref/4")
     top.plot(time_ns[shown], common_mode[shown] - 0.6, ":", label="comparator input CM - 0.6 V")
     top.set_ylabel("V (differential)")
     top.grid(True, alpha=0.3)
     top.legend(fontsize=7)
     for name, label in (("clk", "clk"), ("xadc.strb", "strobe B"), ("xadc.p1", "phase 1 (B amplify)"),
-                        ("xadc.xb.xcomp_hi.outa", "latch outa (hi)"), ("xadc.xb.xcomp_hi.outb", "latch outb (hi)")):
+                        (f"{latch}.outa", f"latch outa ({side})"), (f"{latch}.outb", f"latch outb ({side})")):
         bottom.plot(time_ns[shown], node(name)[shown], label=label)
     bottom.set_ylabel("V")
     bottom.set_xlabel("ns after the falling clock edge that ends h1")
@@ -153,9 +158,9 @@ def plot(raw, output):
     print(f"r10_v = {r10:.4f}")
     print(f"d11 = {decision}")
 
-    # Departures from the values 0.5 ns before the strobe's midpoint, until comp_hi has decided
-    split = numpy.abs(node("xadc.xb.xcomp_hi.outa") - node("xadc.xb.xcomp_hi.outb"))
-    decided = first_after(split > supply / 2, strobe, "comp_hi's decision")
+    # Departures from the values 0.5 ns before the strobe's midpoint, until the comparator has decided
+    split = numpy.abs(node(f"{latch}.outa") - node(f"{latch}.outb"))
+    decided = first_after(split > supply / 2, strobe, f"comp_{side}'s decision")
     window = (time_ns >= time_ns[strobe] - 0.5) & (time_ns <= time_ns[decided])
     still = numpy.interp(time_ns[strobe] - 0.5, time_ns, mux)
     still_output = numpy.interp(time_ns[strobe] - 0.5, time_ns, residue)

@@ -7,6 +7,7 @@ and runs `signoff sim` on it; the results land in that folder's spec/table.md an
 """
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -105,6 +106,30 @@ def run(kind, cores):
                     for bench, samples in MISMATCH_RUNS]
     failed = 0
     for command in commands:
+        print("$ " + " ".join(command), flush=True)
+        failed |= subprocess.run(command, cwd=ROOT).returncode
+    if kind == "crossings":
+        failed |= residue_at_crossings(config)
+    return failed
+
+
+def bias_current(log):
+    """The bias generator's final output current from its start-up bench's log."""
+    match = re.search(r"output slow_a ends at (\S+) A", log.read_text()) if log.exists() else None
+    if not match:
+        raise SystemExit(f"no start-up current in {log}")
+    return float(match.group(1))
+
+
+def residue_at_crossings(config):
+    """The core's residue bench takes its bias current as a parameter: at each crossing, the
+    current that the bias generator's start-up bench settled to at that same crossing."""
+    failed = 0
+    for corner in CROSSINGS:
+        current = bias_current(OUT / "crossings" / "spec" / "startup" / corner["name"] / "run.log")
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), "residue", "--corner", corner["name"],
+                   "--at", f"ibias={current:.4g}", "--out",
+                   str((OUT / "crossings_residue" / corner["name"]).relative_to(ROOT))]
         print("$ " + " ".join(command), flush=True)
         failed |= subprocess.run(command, cwd=ROOT).returncode
     return failed
