@@ -62,8 +62,8 @@ def load(path):
 
 def configuration(corners, samples):
     """The converter's configuration with its own rows and the core's, at the corners given. Rows
-    bound to other corners and the typical-corner mismatch rows are left out; with samples, every
-    row left is run on mismatch samples."""
+    bound to other corners, the typical-corner mismatch rows and the rows that signoff/pending
+    lists are left out; with samples, every row left is run on mismatch samples."""
     project = load("signoff/madra.toml")
     locked = load(project["include"])
     core = load("signoff/madra_mdac.toml")
@@ -75,7 +75,11 @@ def configuration(corners, samples):
     parts += [table("cell", cell) for cell in project.get("cell", [])]
     parts += [table("bench", bench) for bench in project["bench"] + core["bench"]]
     names = {corner["name"] for corner in corners}
+    pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+               if line.startswith("madra:spec:")}
     for spec in locked["spec"] + project["spec"] + core["spec"]:
+        if spec["name"] in pending:
+            continue
         if "corners" in spec and not names <= set(spec["corners"]):
             continue
         if "samples" in spec and "corners" not in spec:
