@@ -25,11 +25,11 @@ XMRAW2pa raw2_x clkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.5
 XMRAW2pb raw2 gap1 raw2_x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 1
-* early1 opens the top-plate switches. Its falling edge runs through two delays: the lead delay
-* fires the strobe of the comparators that read this stage's input, once the top plate is open,
-* and the lag delay lets the late phase (bottom plate, feedback) fall only after they have
-* resolved. Lead: 0.42/1.5 and 0.42/0.75 um inverters, about 1.1 ns at tt. Lag and gap: 0.42/2.7
-* and 0.42/1.35 um, about 3.5 ns each at tt.
+* early1 opens the top-plate switches. Its falling edge runs through two delays: lead1 fires the
+* strobe of the comparators that read this stage's input, once the top plate is open, and lag1
+* lets the late phase (bottom plate, feedback) fall only after they have resolved. lead1: 0.42/1.5
+* and 0.42/0.75 um inverters, about 1.1 ns at tt. lag1 and the gap: 0.42/2.7 and 0.42/1.35 um,
+* about 3.5 ns each at tt.
 XME1An early1_n raw1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XME1Ap early1_n raw1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME1Bn early1 early1_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

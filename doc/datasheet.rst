@@ -52,9 +52,9 @@ delays rather than by the edge alone:
 
 - The early phase falls about 0.6 ns after the edge and opens the top-plate
   switches of the stage that was sampling, which fixes its sample.
-- A lead delay (about 1.1 ns at tt) later the strobe fires the comparators that read
-  that stage's input, so their kick lands after the sample is fixed.
-- A lag delay (about 3.5 ns at tt) after the lead, the late phase falls and opens the
+- About 1.1 ns later a strobe fires the comparators that read that stage's input, so
+  their kick lands after the sample is fixed.
+- A further 3.5 ns or so later (at tt), the late phase falls and opens the
   bottom-plate switches and the feedback of the stage that was amplifying, after the
   comparators reading its output have resolved. The next phase rises one gap delay
   (about 3.5 ns) later.
