@@ -147,7 +147,7 @@ sampled charge was 0.47 % short (-100.03 fC against -100.50 fC), the gain error
 seen in the codes.
 
 The clock generator now orders the edges by construction: the falling edge of the
-early phase (top plates) runs through a lead delay (about 1.1 ns at tt) that fires
+early phase (top plates) runs through a short delay (about 1.1 ns at tt) that fires
 the strobe of the comparators reading that stage's input, and through a further
 lag delay (about 2.5 ns) before the late phase (bottom plates and feedback)
 falls. The top plates open before the kick, the comparators resolve while the

@@ -146,7 +146,7 @@ fault from the benches.
        logic controls reached the switches about when the top plate of their phase
        opened.
      - high
-     - The strobe fires a lead delay after the top plates open and the late phase
+     - The strobe fires a short delay after the top plates open and the late phase
        (bottom plates, feedback) falls a further lag delay later. Each logic control
        changes on the clock edge half a period from the top-plate edge of the phase
        it last served, every switch it drives is gated by its phase, and the input
