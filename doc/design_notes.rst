@@ -149,13 +149,19 @@ seen in the codes.
 The clock generator now orders the edges by construction: the falling edge of the
 early phase (top plates) runs through a short delay (about 1.1 ns at tt) that fires
 the strobe of the comparators reading that stage's input, and through a further
-lag delay (about 2.5 ns) before the late phase (bottom plates and feedback)
+lag delay (2.5 ns at first) before the late phase (bottom plates and feedback)
 falls. The top plates open before the kick, the comparators resolve while the
 stage they read still has its feedback, and the amplify phase keeps its length
 because the next phase rises a gap after the late one falls. The sampled charge is
--100.51 fC again (same scratch bench). The least strobe margin is 1.40 ns at tt,
-1.76 ns at ss_cold and 1.16 ns at ff_hot, the top-plate opening before the strobe
-being the least (edges bench).
+-100.51 fC again (same scratch bench). The least strobe margin was 1.40 ns at tt,
+1.76 ns at ss_cold and 1.16 ns at ff_hot (edges bench, commit 4c386f3).
+
+The comparator with its kick fixed (cascodes, neutralising devices, a larger pair)
+resolves later: with it the extra decision's margin to the feedback fell to
+1.26 ns at tt and 1.05 ns at ff_hot (edges bench on the merged tree). The lag
+delay is now 0.42/2.7 um inverters, about 3.5 ns at tt, which gave 1.5, 1.9 and
+1.2 ns at tt, ss_cold and ff_hot, the top plate opening before the strobe being the
+least (edges bench, commit 0c9a677).
 
 Logic controls racing the top-plate switches
 --------------------------------------------
