@@ -262,3 +262,148 @@ capacitance to the summing nodes.
      - 1.9 and 2.2 %
      - 5 %
 
+
+Crossings of the specification's ranges
+---------------------------------------
+
+The four sign-off corners join slow transistors with slow passives at 1.71 V and
+fast with fast at 1.89 V. Every bench was also run once at six crossings of the
+process, supply, temperature and passive ranges, by ``make crossings``
+(``python3 -m madra.records crossings -j 6``, which writes its own configuration
+with these corners and the project's rows into ``build/records``), on the netlists
+of commit c351634. The residue bench takes the bias current that the start-up bench
+settled to at the same crossing. Every row held; nothing failed.
+
+.. list-table:: The stage core (extracted) and its neighbours
+   :header-rows: 1
+
+   * - crossing
+     - settling
+     - phase margin, amplify and sampling
+     - CM overshoot, amplify and sampling
+     - 1 - G
+     - noise
+     - start-up
+   * - ss, 1.89 V, -40 C, passives high
+     - 98.6 ns
+     - 92.3, 79.2 deg
+     - 1.41, 1.74 %
+     - 1.94e-4
+     - 0.160 LSB
+     - 8.87 us
+   * - ff, 1.71 V, 85 C, passives low
+     - 51.3 ns
+     - 92.1, 72.4 deg
+     - 1.83, 2.29 %
+     - 2.93e-4
+     - 0.223 LSB
+     - 8.30 us
+   * - ff, 1.89 V, -40 C, passives low
+     - 56.4 ns
+     - 91.7, 78.1 deg
+     - 1.96, 2.43 %
+     - 5.12e-4
+     - 0.177 LSB
+     - 8.69 us
+   * - ss, 1.71 V, -40 C, passives low
+     - 56.7 ns
+     - 90.2, 64.2 deg
+     - 1.86, 2.64 %
+     - 1.08e-4
+     - 0.169 LSB
+     - 8.78 us
+   * - ss, 1.71 V, 85 C, passives low
+     - 49.8 ns
+     - 91.2, 66.4 deg
+     - 1.77, 2.42 %
+     - 1.89e-4
+     - 0.217 LSB
+     - 8.44 us
+   * - ff, 1.89 V, 85 C, passives high
+     - 89.8 ns
+     - 94.3, 82.1 deg
+     - 1.46, 1.72 %
+     - 4.41e-4
+     - 0.209 LSB
+     - 8.28 us
+   * - limit
+     - 140 ns
+     - 60 deg
+     - 5 %
+     - 7e-4
+     - 0.3 LSB
+     - 15 us
+
+.. list-table:: The converter (comparators and clock generator schematic, core extracted)
+   :header-rows: 1
+
+   * - crossing
+     - twelve inputs from their line (unquantized)
+     - final decisions against r10
+     - strobe and control margins
+     - comparator trip points (no mismatch)
+     - power
+   * - ss, 1.89 V, -40 C, passives high
+     - 0.42 (0.149) LSB
+     - 0
+     - 1.45, 6.88 ns
+     - -3.6, +3.5 mV
+     - 1.06 mW
+   * - ff, 1.71 V, 85 C, passives low
+     - 0.57 (0.125) LSB
+     - 0
+     - 1.47, 7.73 ns
+     - -1.6, +2.5 mV
+     - 1.92 mW
+   * - ff, 1.89 V, -40 C, passives low
+     - 0.40 (0.157) LSB
+     - 0
+     - 1.09, 5.37 ns
+     - -7.6, +7.5 mV
+     - 1.55 mW
+   * - ss, 1.71 V, -40 C, passives low
+     - 0.40 (0.127) LSB
+     - 0
+     - 1.89, 9.19 ns
+     - +3.4, -3.5 mV
+     - 1.33 mW
+   * - ss, 1.71 V, 85 C, passives low
+     - 0.59 (0.120) LSB
+     - 0
+     - 2.08, 10.61 ns
+     - +1.4, -0.5 mV
+     - 1.95 mW
+   * - ff, 1.89 V, 85 C, passives high
+     - 0.54 (0.147) LSB
+     - 0
+     - 1.23, 6.38 ns
+     - -4.6, +4.4 mV
+     - 1.47 mW
+   * - limit
+     - 4 LSB
+     - 0
+     - 1 ns each
+     - 
+     - 
+
+The tightest figures are the sampling-phase phase margin with slow transistors and
+low passives (64.2 deg, against 70.3 deg at ss_cold) and the strobe margin fast and
+cold (1.09 ns). Their causes were not looked into.
+
+Mismatch record
+---------------
+
+``make mismatch-record`` runs, at ss_cold with signoff's fixed seeds, 20 samples of
+the comparator bench (``make comparator-record``), 20 of the settling bench and 3
+of the conversion bench, on the netlists of commit c351634:
+
+- Comparators: comp_hi's trip point sits 6.1 mV above +Vref/4 on average with a
+  sigma of 11.1 mV, comp_lo's 2.6 mV below -Vref/4 with 9.4 mV; the largest mean plus
+  three sigma is 39.4 mV against 60 mV. Every decision took 0.99 to 1.18 ns, and no
+  sample reversed.
+- Settling: 90.5 to 118.6 ns (sigma 6.2 ns) against 140 ns.
+- Conversion: each sample 0.474 LSB from its best line (0.101 to 0.117 LSB
+  unquantized), no final decision against its residue, 0.91 to 1.01 mW. The record's
+  command ended in an error because its configuration still carried the agreement
+  row, which no bench can measure until the model exists; the records leave the rows
+  of signoff/pending out since.

@@ -86,8 +86,8 @@ generator into diode loads at each corner). The settling, loop and
 noise benches first ran the op-amp from an ideal 10 uA source; they now take their
 bias from madra_bias, as the converter does.
 
-Final decision taken on a moving output (open)
-----------------------------------------------
+Final decision taken on a moving output
+---------------------------------------
 
 The d11 check of the conversion bench finds one final decision at ss_cold that
 disagrees with its residue: r10 = +0.305 V, taken as 0 (input +0.71 V), in a
@@ -107,18 +107,29 @@ conversion bench at all four corners and three tt mismatch samples this moved th
 codes near the ends of the range by 2 to 3 LSB against the first runs, an offset
 of the normal conversions that the offset calibration did not see (it read 0).
 The cause was not found within the session, so the attempt was reverted and the
-row conversion_d11 stays pending. The netlists of the attempt were kept outside
+row conversion_d11 stayed pending. The netlists of the attempt were kept outside
 the project.
+
+The timing guess was wrong. The saved waveform of case L1 in "Design review of the
+MADRA plan" (section "Review of the first landing") showed the comparator input
+after the mux dipping 80 mV at the strobe while stage B's output
+held still, and the latch resolving the wrong way 0.3 ns before phase 1 fell: the
+comparator's kick through the high-resistance mux, fixed as the comparator entries
+below say. Attempt 1's code shift has the cause that the first fix of the strobe
+order met again below: with the phases 2 ns behind the strobe, the comparators
+kicked the input node that their own stage was still sampling (not confirmed on
+attempt 1's own netlists, which are not in the project). Every corner, the three tt
+mismatch samples and the ss_cold mismatch record now read no final decision
+against its residue.
 
 Logic controls change close to the top-plate switches
 -----------------------------------------------------
 
-The logic changes a control on the clock edge that ends the phase in which it was
+The logic changed a control on the clock edge that ends the phase in which it was
 last used (stage A's sampling source on the falling edge that ends its sampling
-phase), and the change reaches the switches 0.4 to 0.5 ns after the edge, close to
-when the top-plate switch of that phase opens (0.5 ns at tt). The conversion bench
-passes at every corner, but the margin is small; it goes with the timing work on
-the final decision above.
+phase), and the change reached the switches 0.4 to 0.5 ns after the edge, close to
+when the top-plate switch of that phase opened (0.5 ns at tt). The entry on logic
+controls racing the top-plate switches below says how it was mended.
 
 Strobes resolving just before the feedback opens
 ------------------------------------------------

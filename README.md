@@ -9,9 +9,13 @@ pipelined algorithmic ADC (sections III and IV).
 
 The analog blocks are hand-written SPICE on the kit's devices, and the logic is
 synthesisable SystemVerilog that runs in ngspice through d_cosim. The stage core
-(madra_mdac with its op-amp) is also drawn: `make layout` runs layout/madra_mdac.tcl in
-Magic, and the benches that list the core simulate its extracted netlist. The other
-blocks are schematics.
+(madra_mdac: op-amp, capacitors and switches) is also drawn in Magic by
+layout/madra_mdac.tcl and signed off on its own in signoff/madra_mdac.toml (DRC, LVS,
+extraction and a residue-gain row). Every bench that simulates the core uses its
+extracted netlist; the other blocks (comparators, ladder, bias generator, clock
+generator and the stage glue) are schematics.
+
+![The drawn stage core](doc/plots/madra_mdac_layout.png)
 
 ## Block diagram
 
@@ -30,7 +34,8 @@ blocks are schematics.
     |      | calibration, weights, code[9:0]  |      |     |
     |      +----------------^-----------------+      |     |
     |                       | clk                    |     |
-    |   madra_clockgen: p1 p2, early phases, strobes, B mux select
+    |   madra_clockgen: early (top-plate) phases, strobes after them,
+    |                   late phases after the decisions, B mux select
     |   madra_ladder: th_hi 1.0 V, th_lo 0.8 V     madra_bias: 2 x 10 uA
     +-------------------------------------------------------+
 ```
@@ -38,16 +43,18 @@ blocks are schematics.
 Phase 1 (clock high) has stage A sampling and stage B amplifying; phase 2 the reverse.
 A conversion takes five clock cycles: A samples vin, nine residue phases alternate
 between the stages, and B's comparators then look at B's own output for the eleventh
-decision, d11, during the next conversion's sampling phase.
+decision, d11, during the next conversion's sampling phase. Each clock edge first opens
+the top plates of the sampling stage, then strobes the comparators that read its
+input, and only then opens the bottom plates and the feedback of the amplifying stage.
 
 | block | file | contents |
 |---|---|---|
 | madra_opamp | design/madra_opamp.spice | two-stage Miller op-amp, cascoded first stage, poly-resistor CM sense, continuous-time CMFB |
-| madra_mdac | design/madra_mdac.spice | op-amp, C1 and C2 as four 125 fF MIM units each per side, LVT transmission gates, loop-break ports fbp/fbn |
-| madra_comparator | design/madra_comparator.spice | dynamic latch with signal and threshold pairs, NAND SR latch |
+| madra_mdac | design/madra_mdac.spice, layout/madra_mdac.tcl | op-amp, C1 and C2 as four 125 fF MIM units each per side, LVT transmission gates, stray-cancelling dummy gates, loop-break ports fbp/fbn; drawn, 134.7 x 136.4 um |
+| madra_comparator | design/madra_comparator.spice | dynamic latch with signal and threshold pairs, cascoded and kick-neutralised inputs, NAND SR latch |
 | madra_ladder | design/madra_ladder.spice | eight 17 kohm res_high_po, MIM-decoupled taps |
 | madra_bias | design/madra_bias.spice | self-biased constant-gm generator with start-up |
-| madra_clockgen | design/madra_clockgen.spice | non-overlapping phases, early phases, strobes, B's extra strobe and mux select |
+| madra_clockgen | design/madra_clockgen.spice | non-overlapping early and late phases, strobes between them, B's extra strobe and mux select |
 | madra_stage (level) | design/madra_stage.spice | MDAC, comparators, input and comparator muxes, decision and d11 latches, DAC decoder, drivers |
 | madra_adc (level) | design/madra_adc.spice | two stages, ladder, bias, clock generator, logic input drivers |
 | madra_logic | rtl/madra_logic.sv | sequencer, calibration, weights, accumulator, saturated code |
