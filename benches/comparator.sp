@@ -5,10 +5,11 @@ MADRA comparator pair behind the comparator mux, offset and kickback from slow i
 .param kick_input=0.305
 * Strobe 0 takes kick_input, where the first comparator lost d11 at ss_cold. The next count
 * strobes ramp across +threshold from hi_first and the last count strobes across -threshold from
-* lo_first, one step a strobe. The first pass steps 8 mV over +-96 mV, the second steps 1 mV
-* over +-6 mV about the first pass's trip points.
-.param ramp_step=8m ramp_count=25
-.param hi_first={threshold-96m} lo_first={-threshold-96m}
+* lo_first, one step a strobe. The first pass steps 16 mV over +-192 mV, nearly the whole
+* redundancy window, so a trip point that far out still gives a figure. The second pass steps 1 mV
+* over +-10 mV about the first pass's trip points.
+.param ramp_step=16m ramp_count=25
+.param hi_first={threshold-192m} lo_first={-threshold-192m}
 .param hi_last={hi_first+(ramp_count-1)*ramp_step} lo_last={lo_first+(ramp_count-1)*ramp_step}
 .param t_hi={t0+period} t_lo={t0+(ramp_count+1)*period}
 .param t_end={t0+2*ramp_count*period+strobe_high}
@@ -157,14 +158,14 @@ repeat 2
     set comparator_current_ua = "$&each_ua"
 
     * SECOND PASS
-    * 1 mV steps over +-6 mV about each trip point of the first pass, which is known within 4 mV.
-    let hi_start = hi_trip - 6m
-    let lo_start = lo_trip - 6m
+    * 1 mV steps over +-10 mV about each trip point of the first pass, which is known within 8 mV.
+    let hi_start = hi_trip - 10m
+    let lo_start = lo_trip - 10m
     alterparam ramp_step=1m
-    alterparam ramp_count=13
+    alterparam ramp_count=21
     alterparam hi_first=$&hi_start
     alterparam lo_first=$&lo_start
-    set count = 13
+    set count = 21
     reset
   end
   set pass = 2

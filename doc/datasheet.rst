@@ -130,33 +130,212 @@ Pins of madra_adc
      - supply
      - 1.8 V (1.71 to 1.89 V)
 
+Ports of the logic
+------------------
+
+madra_logic (rtl/madra_logic.sv) is the user's interface. Its switch controls and
+decision inputs connect one to one to the converter's pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - meaning
+     - madra_adc pin
+   * - clk
+     - in
+     - 1
+     - the converter's clock, both edges used
+     - clk
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released synchronously
+     -
+   * - cal_start
+     - in
+     - 1
+     - starts the calibration sequence, taken from idle only
+     -
+   * - avg_log2
+     - in
+     - 4
+     - k, each calibration conversion is averaged 2^k times
+     -
+   * - a_hi, a_lo, b_hi, b_lo, x_hi, x_lo
+     - in
+     - 1 each
+     - latched decisions
+     - the pins of the same names
+   * - a_vin
+     - out
+     - 1
+     - stage A samples vin (else stage B's output)
+     - a_vin
+   * - a_cal_off, a_cal_err
+     - out
+     - 1 each
+     - stage A offset and error conversion inputs
+     - a_calo, a_cale
+   * - a_force_en, a_force_val
+     - out
+     - 1 each
+     - stage A's first decision forced, and to what (0 or +1)
+     - a_fen, a_fval
+   * - b_cal_off, b_cal_err, b_force_en, b_force_val
+     - out
+     - 1 each
+     - the same for stage B
+     - b_calo, b_cale, b_fen, b_fval
+   * - final_decision
+     - out
+     - 1
+     - marks the phase in which stage B takes d11
+     - final
+   * - code
+     - out
+     - 10
+     - offset binary, 512 at zero input, saturated to 0 and 1023
+     -
+   * - valid
+     - out
+     - 1
+     - high for one clock cycle from the rising edge that loads code
+     -
+   * - cal_busy
+     - out
+     - 1
+     - high from the second rising edge after cal_start is taken until the offset is loaded
+     -
+   * - offset
+     - out
+     - 32, signed
+     - converter offset, Vref units with 24 fraction bits
+     -
+   * - ratio_error_a, ratio_error_b
+     - out
+     - 32, signed
+     - measured ratio errors a of stages A and B, 24 fraction bits
+     -
+
+Electrical conditions
+---------------------
+
+Every figure of this datasheet was simulated under these conditions. Values outside
+them were not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - condition
+   * - supply vdd
+     - 1.71 to 1.89 V, through 0.2 ohm in the benches
+   * - temperature
+     - -40 to 85 C
+   * - input vinp, vinn
+     - +-0.8 V differential full scale about 0.9 V, each leg from 100 ohm
+   * - input load
+     - C1 + C2 = 1 pF per side through the input mux and the sampling switches, charged
+       in the sampling phase (h1, about 190 ns); the op-amp is in unity gain meanwhile
+   * - references vrefp, vrefn, vcm
+     - 1.3, 0.5 and 0.9 V, each from 50 ohm; the ladder draws 6 uA from vrefp to vrefn
+       and the capacitors draw charge on every phase edge
+   * - clock clk
+     - 2.5 MHz, 50 % duty, 0.5 ns edges, from 50 ohm; no other duty was simulated
+   * - logic pins
+     - rst_n and cal_start may change at any time; avg_log2 must be steady while
+       cal_start rises
+
+Timing
+------
+
+At 2.5 MHz one cycle is 400 ns. Edges are counted as in the Calibration section,
+from the first rising edge that samples ``cal_start`` high (edge 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - cycles
+     - ns at 2.5 MHz
+   * - conversion period (500 kS/s)
+     - 5
+     - 2000
+   * - sampling phase h1 of a conversion
+     - 0.5
+     - 200 (about 190 ns of it with the switches closed)
+   * - from the end of sampling to the rising edge that loads code and raises valid
+     - 5.5
+     - 2200
+   * - valid high
+     - 1
+     - 400
+   * - reset release, rst_n rising to the logic leaving reset
+     - at most 2
+     - at most 800
+   * - rst_n rising to the first edge that can take cal_start
+     - at most 3
+     - at most 1200
+   * - calibration, edge 0 to the first normal sampling edge
+     - 3 + 35 2^k
+     - 15200 (k = 0), 3.585e6 (k = 8), 0.459e9 (k = 15)
+   * - calibration, edge 0 to the first valid code
+     - 9 + 35 2^k
+     - 17600 (k = 0), 3.588e6 (k = 8)
+
+The calibration is taken from idle only. A ``cal_start`` while ``cal_busy`` is high,
+or after the calibration has ended, is ignored, and the logic keeps converting. To
+calibrate again, assert ``rst_n``, release it and raise ``cal_start``; the codes are
+not valid until the new calibration ends. A ``cal_start`` held high through reset
+starts the calibration as soon as the logic leaves reset.
+
 Changes from the reference converter
 ------------------------------------
 
-Lee's prototype (section V) is a two-stage pipelined cyclic converter in 1.6 um
-CMOS at +-2.5 V with 14 raw decisions in seven cycles. We kept its stage (one
-op-amp in unity gain while sampling, two latches, fully differential, 1.5 bits) and
-its calibration, and changed the following.
+Lee's prototype (section V) is a 12-bit, 600 kS/s two-stage pipelined cyclic
+converter in 1.6 um CMOS at +-2.5 V. We kept its stage (one op-amp closed in unity
+gain while sampling, two latches, fully differential, 1.5 bits) and its calibration
+method, and changed the following.
 
-- Supply and levels. At 1.8 V the references are 1.3 and 0.5 V about a 0.9 V common
-  mode and each output swings 0.5 to 1.3 V. Every switch on a node between 0.5 and
-  1.3 V is an LVT transmission gate, because standard-threshold gates are nearly off
-  near vcm at ss, 1.71 V, -40 C.
-- Resolution and cycles. Ten bits need eleven decisions. The eleventh is taken by
-  stage B's comparators on B's own output during the next conversion's sampling
-  phase, when B would otherwise be idle, so a conversion still takes five cycles.
-  This costs a comparator input mux, one more strobe and a latch pair.
-- Comparator thresholds. Lee skews the source-follower widths to set the +-Vref/4
-  thresholds; we take them from a 135 kohm poly ladder between the references, which
-  draws 6 uA and leaves the internal reference 0.6 mV low.
-- Op-amp. A folded-cascode first stage with an NMOS LVT pair and a class-A second
-  stage fit 1.8 V where a telescopic first stage did not. Common mode is sensed by
-  150 kohm poly resistors bypassed by 100 fF, as Lee's resistive sense is.
-- Capacitors. C1 and C2 are 500 fF (four 125 fF MIM units each), which keeps kT/C
-  at 91 uV against a 1.56 mV LSB.
-- Calibration logic. It is synthesisable SystemVerilog on chip; the prototype's
-  logic was emulated by a computer program. Calibration conversions run four extra
+- Process and supply. SKY130's 1.8 V devices replace 1.6 um CMOS at +-2.5 V, because
+  the transceiver chip is built there. The references become 1.3 and 0.5 V about a
+  0.9 V common mode, so each output swings 0.5 to 1.3 V.
+- Rate. A 2.5 MHz clock and five cycles per conversion give 500 kS/s instead of 600
+  kS/s, which leaves each amplify phase about 190 ns for a residue that must settle
+  in 140 ns at the slow, cold corner with a 1.8 V op-amp.
+- Decisions. Ten bits take eleven decisions from the two stages. The eleventh (d11)
+  is taken by stage B's comparators on B's own output while stage A samples the next
+  input, when B would otherwise be idle, so a conversion still takes five cycles. A
+  behavioural model of the plan gave a calibrated DNL of 0.46 to 0.67 LSB with ten
+  decisions and 0.24 to 0.35 LSB with eleven. It costs a comparator input mux, one
+  more strobe and a latch pair.
+- Capacitors. C1 and C2 are 0.5 pF each (four 125 fF MIM units), so kT/C stays at
+  91 uV against a 1.56 mV LSB and the noise row holds with room for the op-amp.
+- Op-amp. A folded-cascode first stage with an NMOS LVT pair and a class-A, Miller
+  compensated second stage fit 1.8 V where a telescopic first stage did not.
+  Common-mode feedback is continuous-time, sensed by 150 kohm poly resistors
+  bypassed by 100 fF, in the manner of Lee's resistive sense. The calibration
+  measures the capacitor ratio error a but not the finite gain, so the gain error
+  1/(A0 beta) must stay below 7e-4 with beta near 0.4. The op-amp therefore keeps at
+  least 71 dB of gain over +-0.4 V per side at every corner.
+- Comparator thresholds. Lee skews the widths of source followers to set the
+  +-Vref/4 thresholds. We take them from a 135 kohm poly ladder between the
+  references and drop the source followers, which would not fit the 1.8 V headroom;
+  the ladder draws 6 uA and each tap carries 3.9 pF against the strobes' kick.
+- Calibration logic. It is synthesisable SystemVerilog on chip, where the
+  prototype's was a computer program. Each calibration conversion runs four extra
   residue phases instead of two extra pipeline bits, so a resolves to 2^-14 Vref.
+- Stray capacitance. A drawn switch puts a few fF between each output and its
+  summing node, which scales the residue by C1/(C1 + Cf) and is not calibrated.
+  Each reset gate has an off dummy of the same geometry from its summing node to the
+  opposite output, so the two strays cancel.
+- Switches. Every switch on a node between 0.5 and 1.3 V is an LVT transmission
+  gate, because standard-threshold gates are nearly off near vcm at 1.71 V and
+  -40 C. A switch to vrefp is a lone PMOS and a switch to vrefn a lone NMOS, each
+  with at least 1.2 V of gate drive at its reference.
 
 Performance
 -----------

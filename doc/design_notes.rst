@@ -459,3 +459,18 @@ capacitance against Magic's before any bench uses it. The same 5 us slice took
 218 s, against 233 s on the schematic core. mult= sizes the kit's mismatch draw for
 the whole set, so a merged transistor still varies as its full area does; the
 schematic's m= copies carry it too now.
+
+A 0.3 V threshold stops both comparators
+----------------------------------------
+
+To have a comparator fault give a figure, we moved the ladder's upper tap one
+resistor up in a copy of the project, so that comp_hi's threshold becomes 0.3 V and
+comp_lo's -0.3 V (``signoff sim signoff/madra.toml comparator --corner tt --samples 0``
+on that copy). Neither trip point was found: the saved outputs showed qhi low and qlo
+high on every strobe of both ramps, 0.305 V and +-0.39 V included, so both
+comparators had stopped deciding. We did not look at the inner nodes, so the cause
+is not established. In the converter the thresholds stay at +-0.2 V, so nothing
+changed in the design; the comparator bench's first pass now spans +-192 mV in 16
+mV steps, nearly the whole redundancy window, and its second pass +-10 mV in 1 mV
+steps. The tt offsets moved by 0.1 mV with the new ramps (-2.71 and +2.57 mV against
+-2.61 and +2.47 mV), within the 1 mV step.

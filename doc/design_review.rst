@@ -118,7 +118,8 @@ fault from the benches.
      - d11 latch outputs are ports of the converter, d1 and d11 are captured on
        the edge that ends h2, and the conversion bench compares each captured d11
        with the simulated r10.
-     - project row conversion_d11; one miss at ss_cold is still open and listed.
+     - project rows conversion_d11 and conversion_d11_mismatch; the miss at ss_cold
+       was mended under L1.
    * - S5
      - The noise figure left out op-amp noise sampled in unity gain, the largest
        term of the budget.
