@@ -1,6 +1,11 @@
-"""Distance of converted codes from their best straight line."""
+"""Linearity figures of converted codes."""
 
 import math
+import numbers
+import re
+from dataclasses import dataclass
+
+import numpy as np
 
 
 def best_line(inputs, codes):
@@ -34,3 +39,111 @@ def rms_difference(first, second):
     if len(first) != len(second) or not first:
         raise ValueError("the code lists differ in length or are empty")
     return math.sqrt(sum((a - b) ** 2 for a, b in zip(first, second)) / len(first))
+
+
+# CODE DENSITY
+BITS = 10
+LEAST_HITS = 20               # average hits per inner code, for 0.05 LSB of DNL resolution
+
+
+def read_codes(record, bits=BITS):
+    """Output codes from a list of integers or text lines; anything else is an error."""
+    if isinstance(record, str):
+        record = record.splitlines()
+    codes = []
+    for number, entry in enumerate(record, start=1):
+        if isinstance(entry, str):
+            text = entry.strip()
+            if not re.fullmatch(r"[+-]?\d+", text):
+                raise ValueError(f"entry {number} is not an integer code: {entry!r}")
+            code = int(text)
+        elif isinstance(entry, numbers.Integral) and not isinstance(entry, bool):
+            code = int(entry)
+        else:
+            raise ValueError(f"entry {number} is not an integer code: {entry!r}")
+        if not 0 <= code < 2 ** bits:
+            raise ValueError(f"entry {number} is code {code}, outside 0 to {2 ** bits - 1}")
+        codes.append(code)
+    if not codes:
+        raise ValueError("the record holds no codes")
+    return codes
+
+
+@dataclass
+class CodeDensity:
+    """DNL per inner code and INL per transition level, both in LSB."""
+    dnl: dict               # code k: width of k over the mean inner width, less 1
+    inl: dict               # code k: transition level T[k] into k from k - 1, off the best line
+    hits_per_code: float
+
+    @property
+    def dnl_lsb(self):
+        return max(abs(value) for value in self.dnl.values())
+
+    @property
+    def inl_lsb(self):
+        return max(abs(value) for value in self.inl.values())
+
+    @property
+    def missing(self):
+        return [code for code, value in self.dnl.items() if value == -1.0]
+
+
+def code_density(record, bits=BITS):
+    """INL and DNL from the code histogram of a slow linear ramp that overdrives both ends.
+
+    The end codes 0 and 2^bits - 1 take the overdrive, so they are left out and the
+    inner codes set the mean code width (one LSB). Transition level T[k], between codes
+    k - 1 and k, is the sum of the widths of the inner codes below k. The INL is the
+    distance of T[k] from its least-squares line over k, in units of that line's slope,
+    so offset and gain error are not judged. A positive INL is a transition at a higher
+    input than the line puts it. A missing code has a DNL of -1.
+    """
+    codes = read_codes(record, bits)
+    top = 2 ** bits - 1
+    hits = [0] * (top + 1)
+    for code in codes:
+        hits[code] += 1
+
+    inner = range(1, top)
+    mean_hits = sum(hits[code] for code in inner) / len(inner)
+    if mean_hits < LEAST_HITS:
+        raise ValueError(f"{mean_hits:.1f} hits per inner code on average, under the {LEAST_HITS} "
+                         f"that resolve DNL to {1 / LEAST_HITS:.2f} LSB")
+    dnl = {code: hits[code] / mean_hits - 1.0 for code in inner}
+
+    # TRANSITION LEVELS
+    levels = {}
+    below = 0.0
+    for code in range(1, top + 1):
+        levels[code] = below
+        if code < top:
+            below += hits[code] / mean_hits
+    slope, offset = best_line(list(levels), list(levels.values()))
+    inl = {code: (level - (slope * code + offset)) / slope for code, level in levels.items()}
+    return CodeDensity(dnl, inl, mean_hits)
+
+
+# SNDR
+def sndr_db(record, cycles, bits=BITS):
+    """SNDR of a coherently sampled sine of the given number of cycles in the record.
+
+    The signal is bin cycles (and its image), DC is left out, and every other bin
+    counts as noise and distortion.
+    """
+    codes = read_codes(record, bits)
+    count = len(codes)
+    if not 0 < cycles < count / 2:
+        raise ValueError(f"{cycles} cycles do not fit a record of {count} codes")
+    if math.gcd(cycles, count) != 1:
+        raise ValueError(f"{cycles} cycles in {count} codes share a factor, so the record is not coherent")
+
+    power = np.abs(np.fft.fft(np.array(codes, dtype=float))) ** 2
+    power[0] = 0.0
+    signal = power[cycles] + power[count - cycles]
+    others = power.copy()
+    others[[cycles, count - cycles]] = 0.0
+    if others.max() >= power[cycles]:
+        strongest = int(np.argmax(others[: count // 2 + 1]))
+        raise ValueError(f"bin {strongest} is at least as strong as the signal bin {cycles}")
+    return 10.0 * math.log10(signal / others.sum())

@@ -110,10 +110,8 @@ def kt_over_c_v(temperature_c, capacitance_f):
     return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / capacitance_f)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+def input_noise(folder, header, netlist, temperature):
+    """Run the noise decks in folder: the input-referred total and the figures it comes from (V, V/rtHz)."""
     results = {}
     for phase in ("sampling", "amplify"):
         path = folder / f"noise_{phase}.sp"
@@ -129,8 +127,17 @@ def main():
     if not density > floor:
         raise ngspice.SimulationError(f"a 17 kohm res_high_po shows {density:.3g} V/rtHz, below the thermal noise of 5 kohm")
 
-    total = total_input_noise_v(results["sampling"], results["amplify"])
-    print(f"poly_nv = {density * 1e9:.2f}")
+    results["poly_density"] = density
+    results["input"] = total_input_noise_v(results["sampling"], results["amplify"])
+    return results
+
+
+def main():
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    results = input_noise(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          temperature)
+    total = results["input"]
+    print(f"poly_nv = {results['poly_density'] * 1e9:.2f}")
     print(f"sampled_uv = {results['sampling'] * 1e6:.2f}")
     print(f"amplify_out_uv = {results['amplify'] * 1e6:.2f}")
     print(f"ktc_uv = {kt_over_c_v(temperature, 1e-12) * 1e6:.2f}")
