@@ -90,7 +90,8 @@ class CodeDensity:
 
 
 def code_density(record, bits=BITS):
-    """INL and DNL from the code histogram of a slow linear ramp that overdrives both ends.
+    """INL and DNL from the code histogram of a slow linear ramp that overdrives both ends
+    (the code-density test of IEEE Std 1241).
 
     The end codes 0 and 2^bits - 1 take the overdrive, so they are left out and the
     inner codes set the mean code width (one LSB). Transition level T[k], between codes
@@ -146,4 +147,6 @@ def sndr_db(record, cycles, bits=BITS):
     if others.max() >= power[cycles]:
         strongest = int(np.argmax(others[: count // 2 + 1]))
         raise ValueError(f"bin {strongest} is at least as strong as the signal bin {cycles}")
+    if not others.sum() > 0:
+        raise ValueError("the record has no bin besides DC and the signal")
     return 10.0 * math.log10(signal / others.sum())

@@ -184,6 +184,11 @@ def test_sndr_refuses_a_record_that_is_not_coherent(count, cycles):
         linearity.sndr_db(codes, cycles)
 
 
+def test_sndr_refuses_a_record_too_short_for_noise():
+    with pytest.raises(ValueError, match="no bin"):
+        linearity.sndr_db([600, 400, 400], 1)
+
+
 def test_sndr_refuses_garbled_codes():
     codes = [str(code) for code in quantized_sine(4096, 1021, 400.0)]
     codes[17] = "5I2"
