@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from madra import decisions, linearity, logiclog, ngspice, power
+from madra import blocks, decisions, linearity, logiclog, model, ngspice, power
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB_V = 1.6 / 1024
@@ -230,6 +230,19 @@ def main():
     print(f"offset_lsb = {log.offset_lsb:.4f}")
     print(f"gain_error_pct = {(gain * LSB_V - 1) * 100:.3f}")
     print(f"d11_errors = {len(decisions.disagreements(residues, final_decisions))}")
+
+    # MODEL ON THE SAME INPUTS
+    # A mismatch sample leaves it out: each block deck would draw devices of its own.
+    if not os.environ.get("SIGNOFF_SEED"):
+        parameters = blocks.model_parameters(folder / "blocks", with_noise=False)
+        run = model.convert(folder / "model", dict(parameters, noise_v=0.0), INPUTS_V, avg_log2=AVERAGES_LOG2)
+        with open(folder / "model_codes.csv", "w") as table:
+            table.write("input_v,transistor_code,model_code\n")
+            for value, code, modelled in zip(INPUTS_V, codes, run.codes):
+                table.write(f"{value},{code},{modelled}\n")
+        rms = linearity.rms_difference(codes, run.codes)
+        print(f"model_rms_lsb = {rms:.4f}")
+        print(f"model_margin_lsb = {1.0 - rms:.4f}")
     return 0
 
 

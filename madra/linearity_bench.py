@@ -49,8 +49,9 @@ def code_density(folder, name, params):
     result = linearity.code_density(run.codes)
     with open(folder / f"{name}.csv", "w") as table:
         table.write("code,dnl_lsb,inl_lsb\n")
-        for code, (dnl, inl) in enumerate(zip(result.dnl, result.inl), start=1):
-            table.write(f"{code},{dnl:.5f},{inl:.5f}\n")
+        for code in sorted(result.inl):
+            dnl = f"{result.dnl[code]:.5f}" if code in result.dnl else ""
+            table.write(f"{code},{dnl},{result.inl[code]:.5f}\n")
     print(f"{name}_inl_lsb = {result.inl_lsb:.4f}")
     print(f"{name}_dnl_lsb = {result.dnl_lsb:.4f}")
     print(f"{name}_ratio_error_a = {run.ratio_error_a:.6f}")
@@ -60,7 +61,7 @@ def code_density(folder, name, params):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    params = blocks.model_parameters(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    params = blocks.model_parameters(folder / "blocks")
     quiet = dict(params, noise_v=0.0)
 
     # NOMINAL
