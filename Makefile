@@ -9,8 +9,8 @@ BUILD    := build
 RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
-.PHONY: all build rtl synth layout extract layout-plot sim bench unit test signoff plots crossings mismatch-record \
-        comparator-record d11-kick-plot clean
+.PHONY: all build rtl synth model layout extract layout-plot sim bench unit test signoff plots crossings \
+        mismatch-record comparator-record d11-kick-plot clean
 
 all: build
 
@@ -27,6 +27,16 @@ synth: $(BUILD)/logic/madra_logic.v
 
 $(BUILD)/logic/madra_logic.v: $(wildcard rtl/*.sv)
 	$(PYTHON) -m madra.logic_power --synth-only
+
+# Real-number model behind the logic, for runs by hand:
+# vvp -n build/model/madra_model.vvp +params=FILE +inputs=FILE +out=FILE +avg_log2=8 +noise=1 +seed=1
+MODEL_SOURCES := model/madra_model_stage.sv model/madra_model.sv model/madra_model_harness.sv
+
+model: $(BUILD)/model/madra_model.vvp
+
+$(BUILD)/model/madra_model.vvp: $(MODEL_SOURCES) $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s madra_model_harness -o $@ $(MODEL_SOURCES) $(RTL)
 
 # Stage core drawn in Magic with the kit's device generators
 layout: $(BUILD)/layout/madra_mdac.gds

@@ -8,8 +8,8 @@ from madra import conversion, logiclog
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "rtl"
-SOURCES = [BENCHES / "tb_cosim.sv", BENCHES / "madra_stage_model.sv", ROOT / "rtl" / "madra_cosim.sv",
-           ROOT / "rtl" / "madra_logic.sv"]
+SOURCES = [BENCHES / "tb_cosim.sv", ROOT / "model" / "madra_model_stage.sv", ROOT / "model" / "madra_model.sv",
+           ROOT / "rtl" / "madra_cosim.sv", ROOT / "rtl" / "madra_logic.sv"]
 
 PERIOD_S = 400e-9
 VDD = 1.8
@@ -17,12 +17,12 @@ COMMON_MODE = 0.9
 VREF_V = 512 * conversion.LSB_V
 BRIDGE_DELAY_S = 0.1e-9       # the deck's adc_bridge into the logic
 
-# Stage errors in Vref at the stage outputs; the converter's offset is 2/3 of A's and 1/3 of B's
-ERROR_A = 0.02
-ERROR_B = -0.015
-OFFSET_A = 0.008
-OFFSET_B = -0.003
-OFFSET_LSB = 512 * (2 * OFFSET_A + OFFSET_B) / 3
+# Stage errors, offsets in V at the stage outputs; the converter's offset is 2/3 of A's and 1/3 of B's
+RATIO_A = 0.02
+RATIO_B = -0.015
+OFFSET_A_V = 0.008 * VREF_V
+OFFSET_B_V = -0.003 * VREF_V
+OFFSET_LSB = (2 * OFFSET_A_V + OFFSET_B_V) / 3 / conversion.LSB_V
 
 
 # DECK
@@ -93,11 +93,11 @@ def program(tmp_path_factory):
 
 
 def run_bench(program, folder, deck, **model):
-    """The wrapper's log and the stage model's record of each normal conversion."""
+    """The wrapper's log and the record of each normal conversion in the converter model."""
     # the input steps at the midpoint of each of the deck's ramps
     points = differential_input(deck)
     steps = [(0.0, points[0][1])] + [((t0 + t1) / 2, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
-    (folder / "inputs.txt").write_text("".join(f"{time * 1e9:.4f} {value / VREF_V:.8f}\n" for time, value in steps))
+    (folder / "inputs.txt").write_text("".join(f"{time * 1e9:.4f} {value:.8f}\n" for time, value in steps))
 
     plusargs = [f"+period={PERIOD_S * 1e9:.6f}", f"+clock_delay={clock_delay(deck) * 1e9:.4f}",
                 f"+release={(rising_crossing(source_points(deck, 'Vrst'), VDD / 2) + BRIDGE_DELAY_S) * 1e9:.4f}",
@@ -156,11 +156,11 @@ def test_a_control_next_to_a_clock_edge_is_refused(monkeypatch):
 
 # LOG SCALING
 def test_log_gives_the_stage_errors(program, tmp_path):
-    log, _ = run_bench(program, tmp_path, bench_deck(), error_a=ERROR_A, error_b=ERROR_B, offset_a=OFFSET_A,
-                       offset_b=OFFSET_B)
+    log, _ = run_bench(program, tmp_path, bench_deck(), ratio_a=RATIO_A, ratio_b=RATIO_B, offset_a=OFFSET_A_V,
+                       offset_b=OFFSET_B_V)
     # the method errs by about 2 a^2 on the ratio errors
-    assert log.ratio_error_a == pytest.approx(ERROR_A, abs=2e-3)
-    assert log.ratio_error_b == pytest.approx(ERROR_B, abs=2e-3)
+    assert log.ratio_error_a == pytest.approx(RATIO_A, abs=2e-3)
+    assert log.ratio_error_b == pytest.approx(RATIO_B, abs=2e-3)
     assert log.offset_lsb == pytest.approx(OFFSET_LSB, abs=0.25)
     found = conversion.logged_conversions(log, conversion.Schedule(PERIOD_S))
     for value, entry in zip(conversion.INPUTS_V, found):

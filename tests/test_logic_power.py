@@ -194,9 +194,9 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 def test_power_of_a_real_run(tmp_path):
     dumper = tmp_path / "dump.sv"
     dumper.write_text('module dump;\n  initial begin\n    $dumpfile("run.vcd");\n'
-                      "    $dumpvars(0, tb_converter.dut);\n  end\nendmodule\n")
-    sources = [ROOT / "tests/rtl/tb_converter.sv", ROOT / "tests/rtl/madra_stage_model.sv",
-               ROOT / "rtl/madra_logic.sv", dumper]
+                      "    $dumpvars(0, tb_logic.dut);\n  end\nendmodule\n")
+    sources = [ROOT / "benches/logic/tb_logic.sv", ROOT / "model/madra_model_stage.sv", ROOT / "model/madra_model.sv",
+               ROOT / "benches/logic/madra_model_reference.sv", ROOT / "rtl/madra_logic.sv", dumper]
     subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(tmp_path / "run.vvp")]
                    + [str(s) for s in sources], check=True)
     run = subprocess.run(["vvp", "-n", str(tmp_path / "run.vvp"), "+case=ideal"], cwd=tmp_path,

@@ -5,10 +5,15 @@ from pathlib import Path
 
 import pytest
 
+from madra import logic_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "rtl" / "madra_logic.sv"
 COSIM = ROOT / "rtl" / "madra_cosim.sv"
 BENCHES = ROOT / "tests" / "rtl"
+LOGIC_BENCH = ROOT / "benches" / "logic"
+MODEL = [ROOT / "model" / "madra_model_stage.sv", ROOT / "model" / "madra_model.sv",
+         LOGIC_BENCH / "madra_model_reference.sv"]
 
 
 def compile_bench(folder, top, sources):
@@ -36,12 +41,10 @@ def figure(text, name):
 @pytest.fixture(scope="module")
 def converter(tmp_path_factory):
     folder = tmp_path_factory.mktemp("converter")
-    return compile_bench(folder, "tb_converter",
-                         [BENCHES / "tb_converter.sv", BENCHES / "madra_stage_model.sv", LOGIC])
+    return compile_bench(folder, "tb_logic", [LOGIC_BENCH / "tb_logic.sv", *MODEL, LOGIC])
 
 
-@pytest.mark.parametrize("case", ["ideal", "calibration", "averaging", "negative_offset",
-                                  "positive_offset"])
+@pytest.mark.parametrize("case", logic_bench.CASES)
 def test_converter(converter, case):
     text = run_bench(converter, f"+case={case}")
     assert figure(text, "failures") == 0, text
@@ -60,7 +63,7 @@ def test_decision_pairs(tmp_path):
 
 
 def test_reset(tmp_path):
-    program = compile_bench(tmp_path, "tb_reset", [BENCHES / "tb_reset.sv", LOGIC])
+    program = compile_bench(tmp_path, "tb_reset", [LOGIC_BENCH / "tb_reset.sv", LOGIC])
     text = run_bench(program)
     assert figure(text, "reset_unknowns") == 0, text
     assert figure(text, "failures") == 0, text
@@ -68,8 +71,7 @@ def test_reset(tmp_path):
 
 @pytest.mark.parametrize("group", ["release", "start"])
 def test_reset_release_and_start_at_every_phase(tmp_path, group):
-    program = compile_bench(tmp_path, "tb_start",
-                            [BENCHES / "tb_start.sv", BENCHES / "madra_stage_model.sv", LOGIC])
+    program = compile_bench(tmp_path, "tb_start", [BENCHES / "tb_start.sv", *MODEL, LOGIC])
     text = run_bench(program, f"+group={group}")
     assert figure(text, "failures") == 0, text
     assert figure(text, "cases") == 26, text

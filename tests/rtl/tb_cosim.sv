@@ -1,11 +1,12 @@
-// The co-simulation wrapper around the stage model, driven like the conversion bench drives it.
+// The co-simulation wrapper around the converter model, driven like the conversion bench drives it.
 `timescale 1ns/1ps
 
 module tb_cosim;
 
   localparam int MAX_STEPS = 64;
+  localparam int MAX_CONVERSIONS = 256;
 
-  // BENCH CONTROLS (ns, and stage model settings in Vref)
+  // BENCH CONTROLS (ns, and model settings in V)
   real    period = 400.0;
   real    clock_delay = 0.0;     // first rising edge
   real    release_at = 100.0;
@@ -21,6 +22,7 @@ module tb_cosim;
   logic       rst_n = 1'b1;
   logic       cal_start = 1'b0;
   logic [3:0] avg_log2 = 4'd0;
+  real        vin = 0.0;
   logic       a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
   logic       a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic       b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision, valid, cal_busy;
@@ -30,25 +32,35 @@ module tb_cosim;
       .digital_out({a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val, b_cal_off, b_cal_err,
                     b_force_en, b_force_val, final_decision, valid, cal_busy}));
 
-  madra_stage_model model (
-      .clk, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
+  madra_model model (
+      .clk, .vin, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
       .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision,
       .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo);
 
   // SETTINGS
+  // Every model parameter starts ideal and may be set by a plusarg of its own name.
+  string model_names [0:13] = '{"vref", "gain_a", "gain_b", "ratio_a", "ratio_b", "offset_a", "offset_b",
+                                "comparator_hi_a", "comparator_lo_a", "comparator_hi_b", "comparator_lo_b",
+                                "comparator_hi_x", "comparator_lo_x", "noise_v"};
+  real   model_values [0:13] = '{0.8, 1.0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+
   task automatic configure;
-    integer file, count;
+    integer file;
     real    time_value, value;
+    bit     known;
     void'($value$plusargs("period=%f", period));
     void'($value$plusargs("clock_delay=%f", clock_delay));
     void'($value$plusargs("release=%f", release_at));
     void'($value$plusargs("start=%f", start_at));
     void'($value$plusargs("stop=%f", stop_at));
     void'($value$plusargs("k=%d", k));
-    void'($value$plusargs("error_a=%f", model.error_a));
-    void'($value$plusargs("error_b=%f", model.error_b));
-    void'($value$plusargs("offset_a=%f", model.offset_a));
-    void'($value$plusargs("offset_b=%f", model.offset_b));
+    foreach (model_names[i]) begin
+      value = model_values[i];
+      void'($value$plusargs({model_names[i], "=%f"}, value));
+      model.set_parameter(model_names[i], value, known);
+      if (!known)
+        $fatal(1, "the model has no parameter %s", model_names[i]);
+    end
     if ($value$plusargs("inputs=%s", inputs_path)) begin
       file = $fopen(inputs_path, "r");
       if (file == 0)
@@ -90,18 +102,44 @@ module tb_cosim;
     for (int n = 0; n < steps; n++) begin
       if (step_time[n] > $realtime)
         #(step_time[n] - $realtime);
-      model.vin = step_value[n];
+      vin = step_value[n];
     end
   end
 
   // RECORDS
+  // Each normal conversion's end of sampling, and the stretch over which stage B amplifies its
+  // r10 up to the extra strobe, taken from the model's own steps.
+  integer  normals = 0;
+  integer  normal_id [0:MAX_CONVERSIONS-1];
+  realtime sampled_at [0:MAX_CONVERSIONS-1];
+  realtime r10_from [0:MAX_CONVERSIONS-1];
+  realtime r10_until [0:MAX_CONVERSIONS-1];
+
+  always @(model.conversions) begin
+    if (model.conversions > MAX_CONVERSIONS)
+      $fatal(1, "more than %0d conversions", MAX_CONVERSIONS);
+    if (model.kind_of(model.conversions - 1) == model.NORMAL) begin
+      normal_id[normals] = model.conversions - 1;
+      normals = normals + 1;
+    end
+    sampled_at[model.conversions - 1] = $realtime;
+    r10_from[model.conversions - 1] = -1.0;
+    r10_until[model.conversions - 1] = -1.0;
+  end
+
+  always @(model.b_out_index)
+    if (model.b_out_index == 11 && model.holds(model.b_out_id))
+      r10_from[model.b_out_id] = $realtime;
+
+  always @(model.closed) r10_until[model.closed_id] = $realtime;
+
   initial begin
     #0.002;
     #(stop_at - $realtime);
-    for (int n = 0; n < model.normals; n++)
-      $display("conversion %0d sampled %.3f r10 %.3f %.3f", n, model.sampled_at[model.normal_id[n]],
-               model.r10_from[model.normal_id[n]], model.r10_until[model.normal_id[n]]);
-    $display("conversions = %0d", model.normals);
+    for (int n = 0; n < normals; n++)
+      $display("conversion %0d sampled %.3f r10 %.3f %.3f", n, sampled_at[normal_id[n]], r10_from[normal_id[n]],
+               r10_until[normal_id[n]]);
+    $display("conversions = %0d", normals);
     $finish;
   end
 

@@ -1,4 +1,4 @@
-// Reset release and calibration start at every phase of the clock, around the stage model.
+// Reset release and calibration start at every phase of the clock, around the converter model.
 `timescale 1ns/1ps
 
 module tb_start;
@@ -7,11 +7,13 @@ module tb_start;
   localparam real FIRST_RISE = 200.0;     // clk starts low
   localparam real UNIT = 16777216.0;      // 2^24, fixed point of the logic's results
   localparam int  INPUTS = 6;
+  localparam real VREF = 0.8;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        cal_start = 1'b0;
   logic [3:0]  avg_log2 = 4'd0;
+  real         vin = 0.0;
   logic        a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
   logic        a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic        b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision;
@@ -21,10 +23,12 @@ module tb_start;
 
   madra_logic dut (.*);
 
-  madra_stage_model model (
-      .clk, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
+  madra_model model (
+      .clk, .vin, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
       .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision,
       .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo);
+
+  madra_model_reference reference ();
 
   always #(PERIOD / 2.0) clk = ~clk;
 
@@ -108,13 +112,13 @@ module tb_start;
       fail($sformatf("unknown output at %0t", $realtime));
   end
 
-  // INPUTS AND CODES
+  // INPUTS AND CODES (Vref)
   real    inputs [0:INPUTS-1] = '{0.93, -0.95, 0.41, -0.2499, 0.07, 0.5 + 1.0 / 4096.0};
   integer next_input = 0;
   integer codes_seen = 0;
 
   always @(posedge a_vin) begin
-    model.vin = (next_input < INPUTS) ? inputs[next_input] : 0.0;
+    vin = VREF * ((next_input < INPUTS) ? inputs[next_input] : 0.0);
     next_input = next_input + 1;
   end
 
@@ -128,18 +132,18 @@ module tb_start;
   task automatic check_code(input integer n);
     integer id, low, high;
     real    level;
-    id = model.normal_id[n];
-    if (model.missing(id, 1, 11) != 0) begin
-      fail($sformatf("conversion %0d lacks decisions", n));
+    id = reference.next_normal();
+    if (id < 0) begin
+      fail($sformatf("code %0d without a conversion", n));
       return;
     end
-    level = 512.0 + 512.0 * (model.normal_value(id, ratio_error_a / UNIT, ratio_error_b / UNIT) - offset / UNIT);
+    level = reference.level(id, ratio_error_a / UNIT, ratio_error_b / UNIT, offset / UNIT);
     low = $floor(level - 1.0e-3);
     high = $floor(level + 1.0e-3);
     low = low < 0 ? 0 : (low > 1023 ? 1023 : low);
     high = high < 0 ? 0 : (high > 1023 ? 1023 : high);
     if (code != low && code != high)
-      fail($sformatf("vin %f code %0d, reference %0d", model.input_value[id], code, low));
+      fail($sformatf("vin %f V code %0d, reference %0d", model.input_of(id), code, low));
   endtask
 
   task automatic check_calibration;
@@ -147,22 +151,28 @@ module tb_start;
     ratio_a = ratio_error_a / UNIT;
     ratio_b = ratio_error_b / UNIT;
     offset_value = offset / UNIT;
-    true_offset = 2.0 / 3.0 * model.offset_a + 1.0 / 3.0 * model.offset_b;
+    true_offset = (2.0 / 3.0 * model.stage_a.offset + 1.0 / 3.0 * model.stage_b.offset) / VREF;
 
-    if (model.count_kind(model.A_OFF) != 2 ** k || model.count_kind(model.A_ERR) != 2 ** k
-        || model.count_kind(model.B_OFF) != 2 ** k || model.count_kind(model.B_ERR) != 2 ** k
-        || model.count_kind(model.OFFSET) != 2 ** k)
-      fail("wrong number of calibration conversions");
-    if ((ratio_a - model.expected_ratio(model.A_OFF, model.A_ERR, k)) ** 2 > (1.5 / UNIT) ** 2)
+    for (int kind = 0; kind < reference.KINDS; kind++)
+      if (reference.kind_count[kind] != 2 ** k)
+        fail("wrong number of calibration conversions");
+    if ((ratio_a - reference.ratio_error(reference.A_OFF, reference.A_ERR, k)) ** 2 > (1.5 / UNIT) ** 2)
       fail("a_a differs from the reference");
-    if ((ratio_b - model.expected_ratio(model.B_OFF, model.B_ERR, k)) ** 2 > (1.5 / UNIT) ** 2)
+    if ((ratio_b - reference.ratio_error(reference.B_OFF, reference.B_ERR, k)) ** 2 > (1.5 / UNIT) ** 2)
       fail("a_b differs from the reference");
-    if ((offset_value - model.expected_offset(ratio_a, ratio_b, k)) ** 2 > (1.0 / 524288.0) ** 2)
+    if ((offset_value - reference.converter_offset(k, ratio_a, ratio_b)) ** 2 > (1.0 / 524288.0) ** 2)
       fail("offset differs from the reference");
-    if ((ratio_a - model.error_a) ** 2 > 2.0e-3 ** 2 || (ratio_b - model.error_b) ** 2 > 2.0e-3 ** 2)
+    if ((ratio_a - model.stage_a.ratio) ** 2 > 2.0e-3 ** 2 || (ratio_b - model.stage_b.ratio) ** 2 > 2.0e-3 ** 2)
       fail("ratio errors far from the stage's");
     if ((offset_value - true_offset) ** 2 > (0.25 / 512.0) ** 2)
       fail("offset far from the stage offsets");
+  endtask
+
+  task automatic set(input string name, input real value);
+    bit known;
+    model.set_parameter(name, value, known);
+    if (!known)
+      fail($sformatf("the model has no parameter %s", name));
   endtask
 
   // ONE CASE
@@ -203,7 +213,7 @@ module tb_start;
       fail("outputs not cleared as reset asserts");
     cal_start = 1'b0;
     repeat (3) @(posedge clk);
-    model.restart();
+    reference.restart();
     next_input = 0;
     codes_seen = 0;
     busy_rise = -1.0;
@@ -279,14 +289,20 @@ module tb_start;
     real base, sample;
     integer averages;
 
-    model.error_a = 0.02;
-    model.error_b = -0.015;
-    model.offset_a = 0.004;
-    model.offset_b = -0.003;
-    model.shift_hi_a = 0.04;
-    model.shift_lo_a = -0.03;
-    model.shift_hi_b = -0.05;
-    model.shift_lo_b = 0.02;
+    set("vref", VREF);
+    set("gain_a", 1.0);
+    set("gain_b", 1.0);
+    set("ratio_a", 0.02);
+    set("ratio_b", -0.015);
+    set("offset_a", 3.2e-3);
+    set("offset_b", -2.4e-3);
+    set("comparator_hi_a", 0.032);
+    set("comparator_lo_a", -0.024);
+    set("comparator_hi_b", -0.04);
+    set("comparator_lo_b", 0.016);
+    set("comparator_hi_x", -0.04);
+    set("comparator_lo_x", 0.016);
+    set("noise_v", 0.0);
 
     if (!$value$plusargs("group=%s", group))
       group = "release";
@@ -324,7 +340,7 @@ module tb_start;
       fail($sformatf("unknown group %s", group));
 
     $display("cases = %0d", cases);
-    $display("failures = %0d", failures);
+    $display("failures = %0d", failures + reference.problems);
     $finish;
   end
 
