@@ -27,7 +27,7 @@ INPUT_FILE = "inputs.txt"
 LOG_FILE = "madra_model.log"
 
 # The harness prints these and nothing else when a run succeeds.
-EXPECTED_OUTPUT = re.compile(r"^(seed = -?\d+|conversions = \d+|\S+: \$finish called at \d+ \(\w+\))$")
+EXPECTED_OUTPUT = re.compile(r"^(seed = -?\d+|conversions = \d+|.+: \$finish called at \d+ \(\w+\))$")
 
 
 @dataclass
