@@ -75,6 +75,8 @@ class CodeDensity:
     dnl: dict               # code k: width of k over the mean inner width, less 1
     inl: dict               # code k: transition level T[k] into k from k - 1, off the best line
     hits_per_code: float
+    lowest: int = 0         # the end codes, which take the overdrive
+    highest: int = 2 ** BITS - 1
 
     @property
     def dnl_lsb(self):
@@ -93,36 +95,48 @@ def code_density(record, bits=BITS):
     """INL and DNL from the code histogram of a slow linear ramp that overdrives both ends
     (the code-density test of IEEE Std 1241).
 
-    The end codes 0 and 2^bits - 1 take the overdrive, so they are left out and the
-    inner codes set the mean code width (one LSB). Transition level T[k], between codes
-    k - 1 and k, is the sum of the widths of the inner codes below k. The INL is the
-    distance of T[k] from its least-squares line over k, in units of that line's slope,
-    so offset and gain error are not judged. A positive INL is a transition at a higher
-    input than the line puts it. A missing code has a DNL of -1.
+    The end codes take the overdrive, so they are left out and the inner codes set the
+    mean code width (one LSB). The end codes are the lowest and highest codes of the
+    record: 0 and 2^bits - 1 unless the converter's digital range stops short of them
+    (a calibrated offset moves the whole range), in which case the codes beyond are
+    out of range rather than missing, and the caller reports the range. Transition
+    level T[k], between codes k - 1 and k, is the sum of the widths of the inner codes
+    below k. The INL is the distance of T[k] from its least-squares line over k, in
+    units of that line's slope, so offset and gain error are not judged. A positive
+    INL is a transition at a higher input than the line puts it. A missing code has a
+    DNL of -1. Each end code must hold at least the mean hits of an inner code, or
+    the ramp did not overdrive and the record is refused.
     """
     codes = read_codes(record, bits)
     top = 2 ** bits - 1
     hits = [0] * (top + 1)
     for code in codes:
         hits[code] += 1
+    lowest, highest = min(codes), max(codes)
+    if highest - lowest < 3:
+        raise ValueError(f"the record spans codes {lowest} to {highest} only")
 
-    inner = range(1, top)
+    inner = range(lowest + 1, highest)
     mean_hits = sum(hits[code] for code in inner) / len(inner)
     if mean_hits < LEAST_HITS:
         raise ValueError(f"{mean_hits:.1f} hits per inner code on average, under the {LEAST_HITS} "
                          f"that resolve DNL to {1 / LEAST_HITS:.2f} LSB")
+    for end in (lowest, highest):
+        if hits[end] < mean_hits:
+            raise ValueError(f"end code {end} holds {hits[end]} hits, under the {mean_hits:.1f} of an "
+                             "inner code, so the ramp does not overdrive it")
     dnl = {code: hits[code] / mean_hits - 1.0 for code in inner}
 
     # TRANSITION LEVELS
     levels = {}
     below = 0.0
-    for code in range(1, top + 1):
+    for code in range(lowest + 1, highest + 1):
         levels[code] = below
-        if code < top:
+        if code < highest:
             below += hits[code] / mean_hits
     slope, offset = best_line(list(levels), list(levels.values()))
     inl = {code: (level - (slope * code + offset)) / slope for code, level in levels.items()}
-    return CodeDensity(dnl, inl, mean_hits)
+    return CodeDensity(dnl, inl, mean_hits, lowest, highest)
 
 
 # SNDR

@@ -54,6 +54,9 @@ def code_density(folder, name, params):
             table.write(f"{code},{dnl},{result.inl[code]:.5f}\n")
     print(f"{name}_inl_lsb = {result.inl_lsb:.4f}")
     print(f"{name}_dnl_lsb = {result.dnl_lsb:.4f}")
+    print(f"{name}_lowest_code = {result.lowest}")
+    print(f"{name}_highest_code = {result.highest}")
+    print(f"{name}_missing_codes = {len(result.missing)}")
     print(f"{name}_ratio_error_a = {run.ratio_error_a:.6f}")
     print(f"{name}_ratio_error_b = {run.ratio_error_b:.6f}")
     return result

@@ -196,3 +196,25 @@ def test_sndr_refuses_garbled_codes():
         linearity.sndr_db(codes, 1021)
     with pytest.raises(ValueError):
         linearity.sndr_db([], 1)
+
+
+def test_range_that_stops_short_of_code_zero():
+    codes = [max(code, 1) for code in ramp_codes()]
+    result = linearity.code_density(codes)
+    assert (result.lowest, result.highest) == (1, TOP)
+    assert 1 not in result.dnl and result.dnl[2] == pytest.approx(0, abs=1e-12)
+    assert result.dnl_lsb == pytest.approx(0, abs=1e-12)
+    assert result.missing == []
+
+
+def test_range_that_stops_short_of_the_top_code():
+    codes = [min(code, TOP - 2) for code in ramp_codes()]
+    result = linearity.code_density(codes)
+    assert (result.lowest, result.highest) == (0, TOP - 2)
+    assert sorted(result.inl)[-1] == TOP - 2
+
+
+def test_ramp_that_does_not_overdrive_is_refused():
+    codes = [code for code in ramp_codes(overdrive=5.0) if code != 0] + [0] * 10
+    with pytest.raises(ValueError, match="overdrive"):
+        linearity.code_density(codes)
