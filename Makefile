@@ -84,10 +84,13 @@ crossings: build
 mismatch-record: build comparator-record
 	$(PYTHON) -m madra.records mismatch -j $(CORES)
 
-# Datasheet plot from finished conversion runs (needs matplotlib):
-# make plots RUNS="tt=build/signoff/madra/spec/conversion/tt ss_cold=..."
+# Datasheet plots from the runs of the last whole `signoff run` of the converter (needs matplotlib)
+SPEC_RUNS := build/signoff/madra/spec
+CORNERS  := tt ss_cold ss_hot ff_hot
 plots:
-	$(PYTHON) -m madra.plots doc/plots/conversion.png $(RUNS)
+	$(PYTHON) -m madra.plots conversion doc/plots/conversion.png $(foreach c,$(CORNERS),$(c)=$(SPEC_RUNS)/conversion/$(c))
+	$(PYTHON) -m madra.plots linearity doc/plots/linearity.png $(foreach c,$(CORNERS),$(c)=$(SPEC_RUNS)/linearity/$(c))
+	$(PYTHON) -m madra.plots spectrum doc/plots/spectrum.png tt=$(SPEC_RUNS)/linearity/tt
 
 # Comparator offset record outside CI: twenty mismatch samples of the comparator bench at ss_cold
 comparator-record:
