@@ -474,3 +474,39 @@ changed in the design; the comparator bench's first pass now spans +-192 mV in 1
 mV steps, nearly the whole redundancy window, and its second pass +-10 mV in 1 mV
 steps. The tt offsets moved by 0.1 mV with the new ramps (-2.71 and +2.57 mV against
 -2.61 and +2.47 mV), within the 1 mV step.
+
+Icarus 13 and the model's testbenches
+-------------------------------------
+
+Three faults of Icarus 13 met while writing the real-number model and the logic
+bench. A queue declared inside an automatic task crashed vvp at start-up, so the
+queue is declared in the module. ``$isunknown`` returned 1 for known values of any
+width once they were concatenated, even ``{valid}``, so every unknown check takes a
+reduction XOR of one port at a time. A ``case`` on a string matched the wrong item
+and then raised a VVP error, so the benches compare strings with an ``==`` chain.
+
+A calibrated offset moves the end code
+--------------------------------------
+
+The first linearity run at tt (``signoff sim signoff/madra.toml linearity --corner
+tt``) gave an INL of 10.96 LSB and a DNL of 10.79 LSB, both at code 1. The model's
+log showed why: with the calibrated offset of -0.75 LSB removed, eleven decisions of
+-1 sum to 1.002 LSB above the bottom, so no input reaches code 0 and code 1 took the
+ramp's whole overdrive. Code 0 is not missing in the DNL sense, it lies outside the
+converter's digital range, which the offset correction shifts by under one LSB. The
+code-density measurement now takes the lowest and highest codes that the record
+reaches as its end codes, refuses a record whose end codes hold fewer hits than an
+inner code (a ramp that does not overdrive), and the bench prints each run's code
+range. The rerun gave an INL of 0.20 LSB and a DNL of 0.275 LSB at tt, with the
+range from code 1 or 0 to 1023 depending on the sign of the ratio errors.
+
+The MIM mismatch of the three-sigma runs
+----------------------------------------
+
+The kit carries two MIM mismatch figures. Its ngspice model set gives a 125 fF unit
+a sigma of 0.362 % and the combined set that signoff's headers include gives 0.059 %
+(each also checked with a 3000-unit ngspice Monte Carlo run outside the project:
+0.363 % and 0.059 %). With four units to each capacitor and the residue averaging
+both sides, the ratio error a of a stage spreads by half a unit's sigma, 1.81e-3 or
+2.97e-4. The linearity bench takes the larger, so its runs at plus and minus three
+sigma cover ratio errors of 5.4e-3 in both stages.
