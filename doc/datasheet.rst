@@ -93,6 +93,56 @@ rising edge that samples ``cal_start`` high (edge 0), ``cal_busy`` rises on edge
 the first normal conversion samples on edge 3 + 35 2^k and its code is valid on edge
 9 + 35 2^k (edges 38 and 44 for k = 0).
 
+Real-number model
+-----------------
+
+The model (model/) replaces the two stages, their comparators and the input
+sampling with real numbers and runs behind the calibration logic itself
+(rtl/madra_logic.sv), so its codes are the logic's codes. Each stage leaves its
+sampling phase with v1 on C1 and v2 on C2 (both v for a normal residue) and
+amplifies
+
+.. math::
+
+   r = G \left( v_1 + (1 + a)(v_2 - d\,V_{ref}) \right) + V_{os},
+
+which for v1 = v2 = v is r = G ((2 + a) v - (1 + a) d Vref) + Vos. A comparator pair
+decides d = +1 above Vref/4 plus its trip-point error and -1 below -Vref/4 plus its
+error. Noise is one Gaussian draw per conversion, of the input-referred rms, added
+where the conversion first samples. Every parameter comes from block simulations at
+the same corner, made by the bench that uses them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - from
+   * - G
+     - residue gain (finite op-amp gain and the core's strays)
+     - residue deck on the extracted core, slope of two inputs with d = +1
+   * - a
+     - capacitor ratio error, C2 = (1 + a) C1
+     - the same deck, one input with d = +1 and d = 0
+   * - Vos
+     - op-amp offset at the stage output
+     - the same three residues
+   * - trip-point errors
+     - of the hi and lo comparators, used for all three pairs
+     - comparator deck, one run without mismatch
+   * - noise
+     - input-referred rms
+     - the noise bench's .noise estimate with kT/C
+   * - Vref
+     - vrefp - vrefn
+     - the corner
+
+The op-amp bias current of the residue deck is the one the bias generator settles
+to in the start-up deck of the same run. The linearity bench also runs a of both
+stages at plus and minus three sigma of the kit's MIM mismatch (1.81e-3 for a, from
+a 125 fF unit's 0.362 % with four units to a capacitor and both sides averaged), in
+all four sign combinations, and reports the worst INL and DNL.
+
 Pins of madra_adc
 -----------------
 

@@ -100,17 +100,22 @@ fault from the benches.
      - The INL and DNL rows run on matched capacitors, so a lost or sign-flipped
        ratio-error correction would still pass.
      - high
-     - Not built: the linearity model must run with nonzero ratio errors in both
-       stages, in every sign combination, at three sigma.
-     - pending (linearity model).
+     - The linearity bench runs the model with the simulated ratio error of the
+       drawn core and again with three sigma of the kit's MIM mismatch (5.4e-3)
+       added to both stages in all four sign combinations, and reports the worst
+       INL and DNL. The logic bench calibrates known ratio errors of both signs in
+       each stage, and a planted fault that flips the sign of stage B's correction
+       fails it.
+     - inl and dnl rows; logic_bench row and the fault logic_ratio_sign.
    * - S3
      - Stray capacitance from an output to its summing node scales the residue by
        C1/(C1 + Cf) in the amplify phase; calibration measures a only.
      - medium
      - The core is drawn with stray-cancelling dummy gates (L3), and its residue
        gain is measured from settled outputs at two inputs with the same d, with a
-       third case at another d for a. The model that takes G is not built yet.
-     - residue_gain row of the core's configuration; pending (linearity model).
+       third case at another d for a. The model takes G, a and the output offset
+       from the same deck, run on the extracted core in its own bench at each corner.
+     - residue_gain row of the core's configuration; inl, dnl and agreement rows.
    * - S4
      - d11 was captured on its own strobe edge, so a stale or dead d11 moved codes
        by at most 0.5 LSB and no row noticed.
@@ -230,4 +235,17 @@ fault from the benches.
      - None needed: 1 uV is 0.06 % of an LSB. The review's figure is wrong, and
        the plan's review is not ours to edit.
      - loop bench (summing-node bias path sized for this leakage).
+   * - L10
+     - The datasheet cannot be integrated from: the logic's ports and their mapping
+       to the converter's pins, the calibration length for k above 0, the latency,
+       the recalibration rule and the pins' electrical conditions are only in the
+       RTL and the benches, and the changes from Lee's converter leave out the
+       capacitors, the op-amp's gain floor, the common-mode sense, the dropped
+       source followers and the rate.
+     - medium
+     - The datasheet has tables of the pins, the logic's ports and their mapping,
+       the electrical conditions and the timing, and lists every change from Lee's
+       converter with its reason.
+     - doc/datasheet.rst; the timing figures are those that tests/rtl/tb_start.sv
+       and the logic bench check.
 
