@@ -510,3 +510,20 @@ a sigma of 0.362 % and the combined set that signoff's headers include gives 0.0
 both sides, the ratio error a of a stage spreads by half a unit's sigma, 1.81e-3 or
 2.97e-4. The linearity bench takes the larger, so its runs at plus and minus three
 sigma cover ratio errors of 5.4e-3 in both stages.
+
+The model's reference
+---------------------
+
+The first agreement run at tt (``signoff sim signoff/madra.toml conversion --corner tt
+--samples 0``) put the model's codes 0.65 LSB rms from the transistors'. The
+unquantized results of both logs differed by +0.75 LSB at -0.78 V falling evenly to
+-0.25 LSB at +0.77 V, a gain difference of 0.1 % and an offset of about 0.25 LSB.
+The gain part matched the reference drop that the same run measured: the threshold
+ladder draws 6 uA through the bench's 50 ohm reference sources, so the converter
+sees Vref 0.59 mV low (0.074 %), while the model took Vref from the corner. The
+model now takes Vref from a block deck of the ladder behind the same 50 ohm sources
+(0.799408 V at tt). With the run's other parameters unchanged the model's codes
+came 0.50 LSB rms from the transistors' (three of twelve codes one apart, a scratch
+run of the model alone). The remaining offset of about 0.25 LSB (0.4 mV at the input)
+was not traced; the residue deck samples from ideal sources without the stage's
+input mux.

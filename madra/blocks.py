@@ -19,6 +19,25 @@ PARAMETER_NAMES = ["vref", "gain_a", "gain_b", "ratio_a", "ratio_b", "offset_a",
                    "comparator_hi_a", "comparator_lo_a", "comparator_hi_b", "comparator_lo_b",
                    "comparator_hi_x", "comparator_lo_x", "noise_v"]
 
+# REFERENCE
+# The converter's references come through the benches' 50 ohm sources, and the threshold ladder
+# draws its current through them, so the converter sees Vref about 0.6 mV low.
+REFERENCE_OHM = 50.0
+REFERENCE_DECK = f"""madra reference at the converter's pins
+Vrefp_src vrefp_src 0 {{vrefp}}
+Rrefp vrefp_src vrefp {REFERENCE_OHM}
+Vrefn_src vrefn_src 0 {{vrefn}}
+Rrefn vrefn_src vrefn {REFERENCE_OHM}
+Xladder vrefp vrefn th_hi th_lo 0 madra_ladder
+.control
+set num_threads=1
+op
+let reference = v(vrefp) - v(vrefn)
+echo "reference_v = $&reference"
+.endc
+.end
+"""
+
 # The residue deck works the figures out itself; its printed gain and ratio must agree with ours.
 ECHO_TOLERANCE = 1e-5
 STARTUP_RUN_US = 40.0         # the start-up deck's record; an output that never settles reads this or more
@@ -157,7 +176,9 @@ def model_parameters(folder=None, with_noise=True, environ=None):
     log = run_deck(folder, "comparator", bench_deck(COMPARATOR_DECK.read_text(), header, netlist))
     trips = ngspice.measures(log, ["offset_hi_mv", "offset_lo_mv"])
 
-    parameters = {"vref": float(environ["SIGNOFF_VREFP"]) - float(environ["SIGNOFF_VREFN"])}
+    # REFERENCE AS THE CONVERTER SEES IT
+    log = run_deck(folder, "reference", bench_deck(REFERENCE_DECK, header, netlist))
+    parameters = {"vref": ngspice.measures(log, ["reference_v"])["reference_v"]}
     for stage in "ab":
         parameters.update({f"gain_{stage}": gain, f"ratio_{stage}": ratio, f"offset_{stage}": offset})
     for pair in "abx":

@@ -26,7 +26,7 @@ SOURCE_OHM = 100.0            # each input leg
 SOURCE_EDGE_S = 5e-9
 CLOCK_EDGE_S = 0.5e-9
 CLOCK_OHM = 50.0
-REFERENCE_OHM = 50.0
+REFERENCE_OHM = blocks.REFERENCE_OHM
 SUPPLY_OHM = 0.2
 AVERAGES_LOG2 = 0             # one average on noiseless transistors
 
