@@ -9,24 +9,29 @@ BUILD    := build
 RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
-.PHONY: all build rtl synth layout extract layout-plot sim bench unit test signoff plots crossings mismatch-record \
+.PHONY: all build rtl flow layout extract layout-plot sim bench unit test signoff plots crossings mismatch-record \
         comparator-record d11-kick-plot clean
 
 all: build
 
-build: rtl synth layout extract
+build: rtl flow layout extract
 
-# Logic, compiled for Icarus and synthesised for the power estimate
+# Logic, compiled for Icarus
 rtl: $(BUILD)/rtl/madra_cosim.vvp
 
 $(BUILD)/rtl/madra_cosim.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(wildcard rtl/*.sv)
 
-synth: $(BUILD)/logic/madra_logic.v
+# Logic through the stock OpenROAD flow (about 16 minutes on one thread). Its routed netlist and
+# parasitics serve the power estimate of the conversion bench.
+flow: $(BUILD)/flow/figures.txt
 
-$(BUILD)/logic/madra_logic.v: $(wildcard rtl/*.sv)
-	$(PYTHON) -m madra.logic_power --synth-only
+$(BUILD)/flow/figures.txt: rtl/madra_logic.sv $(wildcard flow/*) madra/flow.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m madra.flow $(BUILD)/flow > $@.part
+	mv $@.part $@
+	cat $@
 
 # Stage core drawn in Magic with the kit's device generators
 layout: $(BUILD)/layout/madra_mdac.gds

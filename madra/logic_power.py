@@ -8,8 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
-RTL = ROOT / "rtl" / "madra_logic.sv"
-SYNTH_SCRIPT = HERE / "logic_synth.tcl"
+FLOW = ROOT / "build" / "flow"
 POWER_SCRIPT = HERE / "logic_power.tcl"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -184,7 +183,7 @@ def read_vcd(path, scope=None, names=None):
 
 # REPLAY
 def replay_bench(dump, window=None):
-    """Testbench that drives the synthesised logic with the input ports of a dump, and dumps the
+    """Testbench that drives the routed logic with the input ports of a dump, and dumps the
     netlist's activity over the window (start, end) of dump times, or over the whole dump."""
     start, end = window if window is not None else (dump.start, dump.end)
     if not dump.start <= start < end <= dump.end:
@@ -242,35 +241,31 @@ def _kit():
     return needed[0], needed[1:]
 
 
-def synthesize(build=None):
-    """Netlist of the logic on the kit's tt cells, written into the build folder."""
-    liberty, _ = _kit()
-    build = Path(build or ROOT / "build" / "logic").resolve()
-    build.mkdir(parents=True, exist_ok=True)
-    netlist = build / "madra_logic.v"
-    netlist.unlink(missing_ok=True)
-    env = dict(os.environ, MADRA_RTL=str(RTL), MADRA_LIBERTY=str(liberty), MADRA_NETLIST=str(netlist),
-               MADRA_BUILD=str(build))
-    _run(["yosys", "-q", "-c", str(SYNTH_SCRIPT)], env, build / "synth.log")
-    if not netlist.is_file():
-        raise PowerError("yosys wrote no netlist")
-    return netlist
+def routed_views(flow=None):
+    """The routed netlist and its parasitics from a finished run of the flow."""
+    # madra.flow reads its power tables with this module, so it is imported only here.
+    from madra.flow import FlowError, netlist_views
+    try:
+        return netlist_views(Path(flow or FLOW).resolve())
+    except FlowError as error:
+        raise PowerError(f"{error}; run make flow first") from error
 
 
-def logic_power(vcd, scope=None, build=None, window_ns=None):
-    """Power in watts of the synthesised logic, replaying the input ports of a VCD dump, averaged
-    over the window (start, end) in ns when one is given."""
+def logic_power(vcd, scope=None, build=None, window_ns=None, flow=None):
+    """Power in watts of the routed logic, replaying the input ports of a VCD dump, averaged over
+    the window (start, end) in ns when one is given."""
     liberty, models = _kit()
+    netlist, parasitics = routed_views(flow)
     rtl_dump = read_vcd(vcd, scope, set(INPUTS) | set(OUTPUTS))
     window = None
     if window_ns is not None:
         scale = rtl_dump.units_per_ns()
         window = (round(window_ns[0] * scale), round(window_ns[1] * scale))
-    netlist = synthesize(build)
-    build = netlist.parent
+    build = Path(build or ROOT / "build" / "logic").resolve()
+    build.mkdir(parents=True, exist_ok=True)
     for stale in ("replay.vvp", "gate.vcd"):
         (build / stale).unlink(missing_ok=True)
-    env = dict(os.environ, MADRA_LIBERTY=str(liberty), MADRA_NETLIST=str(netlist),
+    env = dict(os.environ, MADRA_LIBERTY=str(liberty), MADRA_NETLIST=str(netlist), MADRA_SPEF=str(parasitics),
                MADRA_VCD=str(build / "gate.vcd"), MADRA_SCOPE=f"{REPLAY_TOP}/dut",
                MADRA_CLOCK_NS=f"{CLOCK_NS:g}")
 
@@ -294,21 +289,16 @@ def logic_power(vcd, scope=None, build=None, window_ns=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m madra.logic_power",
-                                     description="Power of the synthesised logic with a VCD's activity.")
-    parser.add_argument("vcd", type=Path, nargs="?", help="dump of a run with the madra_logic instance")
+                                     description="Power of the routed logic with a VCD's activity.")
+    parser.add_argument("vcd", type=Path, help="dump of a run with the madra_logic instance")
     parser.add_argument("--scope", help="VCD scope of the madra_logic instance (found when omitted)")
-    parser.add_argument("--build", type=Path, help="build folder (default build/logic)")
+    parser.add_argument("--build", type=Path, help="folder for the replay (default build/logic)")
+    parser.add_argument("--flow", type=Path, help="work folder of a finished flow run (default build/flow)")
     parser.add_argument("--window-ns", type=float, nargs=2, metavar=("START", "END"),
                         help="average over this stretch of the dump only, in ns")
-    parser.add_argument("--synth-only", action="store_true", help="write the netlist and stop")
     args = parser.parse_args(argv)
-    if args.vcd is None and not args.synth_only:
-        parser.error("a VCD file is needed unless --synth-only is given")
     try:
-        if args.synth_only:
-            synthesize(args.build)
-            return 0
-        watts = logic_power(args.vcd, args.scope, args.build, args.window_ns)
+        watts = logic_power(args.vcd, args.scope, args.build, args.window_ns, args.flow)
     except (PowerError, OSError) as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

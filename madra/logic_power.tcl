@@ -1,6 +1,7 @@
 read_liberty $::env(MADRA_LIBERTY)
 read_verilog $::env(MADRA_NETLIST)
 link_design madra_logic
+read_spef $::env(MADRA_SPEF)
 create_clock -name clk -period $::env(MADRA_CLOCK_NS) [get_ports clk]
 
 # ACTIVITY

@@ -184,13 +184,20 @@ def test_missing_vcd_fails(tmp_path, capsys):
     assert main([str(tmp_path / "none.vcd"), "--build", str(tmp_path / "build")]) == 1
 
 
+def test_missing_flow_run_fails(tmp_path, capsys):
+    path = write_vcd(tmp_path / "run.vcd", known_changes())
+    assert main([str(path), "--build", str(tmp_path / "build"), "--flow", str(tmp_path / "flow")]) == 1
+    assert "make flow" in capsys.readouterr().err
+
+
 def test_missing_kit_fails(tmp_path, monkeypatch):
     path = write_vcd(tmp_path / "run.vcd", known_changes())
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert main([str(path), "--build", str(tmp_path / "build")]) == 1
 
 
-# Slow: synthesis, a gate-level replay and OpenSTA on a real dump, about fifteen seconds.
+# Slow: a replay of the routed netlist that make flow left in build/flow, and OpenSTA on a real
+# dump with its parasitics, about five seconds.
 def test_power_of_a_real_run(tmp_path):
     dumper = tmp_path / "dump.sv"
     dumper.write_text('module dump;\n  initial begin\n    $dumpfile("run.vcd");\n'
