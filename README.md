@@ -58,6 +58,7 @@ input, and only then opens the bottom plates and the feedback of the amplifying 
 | madra_stage (level) | design/madra_stage.spice | MDAC, comparators, input and comparator muxes, decision and d11 latches, DAC decoder, drivers |
 | madra_adc (level) | design/madra_adc.spice | two stages, ladder, bias, clock generator, logic input drivers |
 | madra_logic | rtl/madra_logic.sv | sequencer, calibration, weights, accumulator, saturated code |
+| real-number model | model/*.sv, madra/model.py | both stages and their comparators in real numbers, run behind madra_logic in Icarus |
 
 ## Results
 
@@ -106,12 +107,20 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 ## Use
 
 ```
+make build    # logic, the core's layout and its extraction, the logic's routed netlist
+make test     # unit tests, then signoff run on both configurations, whole
 make sim      # the whole converter on transistors at tt (signoff sim, conversion bench)
-make test     # unit tests, then signoff run signoff/madra.toml, whole
-make layout   # the stage core's GDS in build/layout (also part of make build)
-signoff run signoff/madra_mdac.toml   # the core's DRC, LVS, residue row and planted layout fault
+make bench BENCH=linearity CORNER=ss_cold   # one bench at one corner
+make model    # the real-number model behind the logic, compiled into build/model
+make flow     # the logic through the stock OpenROAD flow into build/flow
+make plots    # the datasheet's plots from the runs of the last make test
 ```
 
-`make bench BENCH=settling CORNER=ss_cold` runs one bench at one corner. CI runs
-`.ci/run`, which checks the tools, installs the Python packages, builds the logic
-and the core's layout (`make build`) and runs `make test`. On this machine (8 cores) it took 1538 s.
+Records too long for CI have their own targets, with results under `build/`:
+`make crossings` (every bench at six crossings of the specification's ranges),
+`make mismatch-record` (20 comparator and 20 settling samples and 3 conversions at
+ss_cold), `make comparator-record` and `make d11-kick-plot`. `make layout-plot`
+draws the core's picture with KLayout's Python module.
+
+CI runs `.ci/run`, which checks the tools, installs the Python packages, builds
+everything (`make build`) and runs `make test`.
