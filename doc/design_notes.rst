@@ -527,3 +527,21 @@ came 0.50 LSB rms from the transistors' (three of twelve codes one apart, a scra
 run of the model alone). The remaining offset of about 0.25 LSB (0.4 mV at the input)
 was not traced; the residue deck samples from ideal sources without the stage's
 input mux.
+
+The logic through the stock flow
+--------------------------------
+
+The flow's built-in Verilog reader stops on the logic's functions that end in
+``return`` statements, so the flow reads the RTL through slang (SYNTH_HDL_FRONTEND).
+The first complete flow run took 24 minutes on one thread: the first detailed-routing
+pass left 2846 violations, mostly metal1 shorts spread over the whole die, and
+detailed routing alone took 1169 s. Padding the cells by two sites in global
+placement and one in detailed placement took the first pass to 1981 violations and
+detailed routing to 714 s; a metal1 layer adjustment of 0.5 (1328 violations on the
+first pass, but more passes and no time saved), 30 % utilisation alone (2390) and
+four and two sites of padding (placement failed at 106 % utilisation) did not help.
+The logic has 6650 cells on a 306.5 um die, of which 245 flip-flops.
+
+The routed netlist with its parasitics puts the logic at 0.127 mW in the tt
+conversion, against 0.066 mW for the synthesised netlist on the same activity; the
+clock tree and the wires make up the difference.

@@ -66,20 +66,21 @@ fault from the benches.
        top of the range.
      - high
      - code = floor(512 + Y/LSB), saturated to 0 and 1023; offset auto-zeroed by R4.
-     - Icarus test of the code mapping at +-FS, over-range and a negative offset.
-       The linearity bench is not built yet.
+     - Icarus test of the code mapping at +-FS, over-range and a negative offset;
+       the logic bench's over-range cases saturate at codes 0 and 1023.
    * - R7
      - An 8 kohm ladder draws 100 uA through the 50 ohm references and makes the
        internal Vref 1.25 % low.
      - medium
      - Ladder of 135 kohm (res_high_po, 8 x 17 kohm).
-     - reference drop printed by the conversion bench; agreement row (model not
-       built yet).
+     - reference drop printed by the conversion bench; agreement row (the model
+       takes Vref as the converter sees it behind the ladder).
    * - R8
      - The logic draws no current in ngspice, so the power row leaves it out.
      - medium
-     - The logic's share comes from OpenSTA on the synthesised netlist with the
-       same run's activity, and both parts are printed.
+     - The logic's share comes from OpenSTA on the routed netlist of the stock
+       flow, with its parasitics and the same run's activity, and both parts are
+       printed.
      - power row; ``tests/test_measurement.py`` (power sum).
    * - R9
      - B's latch held d10 and d11 only until the next strobe, which fired on the
@@ -205,7 +206,8 @@ fault from the benches.
        domain; cal_start and avg_log2 through two rising-edge flops.
      - ``tests/rtl/tb_start.sv`` (52 cases, release and start at 16 phases and
        within 50 ps of both edges) and a netlist test of the synchronisers. The
-       flow's recovery and removal checks wait for the flow script.
+       flow's slack figures include the recovery and removal checks of the routed
+       logic (worst removal slack 0.12 ns, recovery 99.9 ns).
    * - L8
      - Measurement code that no test guarded: r10 one conversion early, the 4/3
        noise factor as 3/4 and a halved offset scaling all passed; a zero supply
