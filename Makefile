@@ -23,13 +23,15 @@ $(BUILD)/rtl/madra_cosim.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(wildcard rtl/*.sv)
 
-# Logic through the stock OpenROAD flow (about 16 minutes on one thread). Its routed netlist and
-# parasitics serve the power estimate of the conversion bench.
+# Logic through the stock OpenROAD flow. Its routed netlist and parasitics serve the power estimate
+# of the conversion bench, and the flow bench reads its reports. Four threads took 6 minutes where
+# one took 16, with the same figures.
+FLOW_THREADS ?= 4
 flow: $(BUILD)/flow/figures.txt
 
 $(BUILD)/flow/figures.txt: rtl/madra_logic.sv $(wildcard flow/*) madra/flow.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m madra.flow $(BUILD)/flow > $@.part
+	$(PYTHON) -m madra.flow --threads $(FLOW_THREADS) $(BUILD)/flow > $@.part
 	mv $@.part $@
 	cat $@
 
