@@ -97,7 +97,7 @@ CORNERS  := tt ss_cold ss_hot ff_hot
 plots:
 	$(PYTHON) -m madra.plots conversion doc/plots/conversion.png $(foreach c,$(CORNERS),$(c)=$(SPEC_RUNS)/conversion/$(c))
 	$(PYTHON) -m madra.plots linearity doc/plots/linearity.png $(foreach c,$(CORNERS),$(c)=$(SPEC_RUNS)/linearity/$(c))
-	$(PYTHON) -m madra.plots spectrum doc/plots/spectrum.png tt=$(SPEC_RUNS)/linearity/tt
+	$(PYTHON) -m madra.plots spectrum doc/plots/spectrum.png ff_hot=$(SPEC_RUNS)/linearity/ff_hot
 
 # Comparator offset record outside CI: twenty mismatch samples of the comparator bench at ss_cold
 comparator-record:

@@ -9,8 +9,10 @@ the converter offset at start-up and removes them from every code, after Lee, "A
 and IV. The converter serves the laser-bias and optical-power monitor of a
 transceiver chip.
 
-Every figure below is from schematic simulation and names the run that made it,
-except those of the drawn stage core, which come from its extracted netlist.
+Each figure below names the run that made it and says whether it comes from the
+real-number model, from schematics or from the drawn core's extracted netlist. Every
+bench that simulates the stage core uses its extracted netlist, and the other blocks
+are schematics.
 
 Operation
 ---------
@@ -387,46 +389,108 @@ method, and changed the following.
   -40 C. A switch to vrefp is a lone PMOS and a switch to vrefn a lone NMOS, each
   with at least 1.2 V of gate drive at its reference.
 
-Performance
------------
+Results
+-------
 
-Schematic simulation, from the CI run named in the README (``.ci/run`` on a fresh
-clone of commit 63bf6eb, 2026-12-20).
+From the fresh-clone CI run of commit 8d33bcf (2026-12-21), in which both
+configurations ended SIGNOFF PASS. Core means the extracted stage core with schematic
+neighbours; model means the real-number model with parameters from block simulations
+of the same corner.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - source
      - tt
      - worst corner
      - limit
-   * - twelve DC inputs, largest distance from the best line
-     - 0.40 LSB
-     - 0.40 LSB (all four corners), 0.70 LSB (tt mismatch)
+   * - calibrated INL, worst of five ratio-error runs
+     - model
+     - 0.20 LSB
+     - 0.29 LSB at ff_hot
+     - 1 LSB
+   * - calibrated DNL, same runs
+     - model
+     - 0.27 LSB
+     - 0.275 LSB at ss_hot
+     - 0.5 LSB
+   * - SNDR with noise, full-scale sine (stretch)
+     - model
+     - 60.1 dB
+     - 59.6 dB at ff_hot
+     - 58 dB
+   * - model against transistor codes, twelve inputs
+     - model and core
+     - 0.50 LSB rms
+     - 0.50 LSB rms at tt
+     - 1 LSB rms
+   * - twelve DC inputs from their best line (unquantized)
+     - core
+     - 0.34 (0.14) LSB
+     - 0.47 LSB at ff_hot (0.09) and in each tt mismatch sample (0.10 to 0.11)
      - 2 LSB at tt, 4 LSB
    * - power from 1.8 V with the logic
-     - 1.39 mW
-     - 2.18 mW at ff_hot
+     - core, routed logic
+     - 1.48 mW
+     - 2.27 mW at ff_hot
      - 3.5 mW at tt
    * - residue settling to 0.05 %
-     - 67.5 ns
-     - 97.4 ns at ss_cold
+     - core
+     - 70.9 ns
+     - 102.0 ns at ss_cold
      - 140 ns
    * - phase margin, amplify and sampling phase
-     - 93.8 and 78.5 deg
-     - 92.7 and 72.8 deg at ss_cold
+     - core
+     - 92.1 and 76.0 deg
+     - 91.2 and 70.1 deg at ss_cold
      - 60 deg
+   * - common-mode overshoot, amplify and sampling phase
+     - core
+     - 1.6 and 2.0 %
+     - 1.9 and 2.3 % at ff_hot
+     - 5 %
    * - input-referred noise (.noise estimate with kT/C)
-     - 0.20 LSB
-     - 0.24 LSB at ff_hot
+     - core
+     - 0.19 LSB
+     - 0.23 LSB at ff_hot
      - 0.3 LSB
    * - bias start-up
+     - schematic
      - 8.5 us
      - 8.9 us at ss_cold
      - 15 us
+   * - comparator trip point, mean and three sigma over 8 samples
+     - schematic
+     - 36.2 mV
+     - 47.4 mV at ss_cold
+     - 60 mV
+   * - strobe and control edge margins
+     - core
+     - 1.50 and 7.60 ns
+     - 1.23 and 6.38 ns at ff_hot
+     - 1 ns
+   * - routed logic: violations, setup and hold slack with 5 % derate
+     - flow
+     - 0, 1.59 ns, 0.12 ns
+     - the flow's ss 1.60 V 100 C and ff 1.95 V -40 C
+     - 0, 0 ns, 0 ns
 
-The final decision d11 disagrees with its residue once at ss_cold (see
-``doc/design_notes.rst``); INL, DNL and SNDR wait for the model.
+No final decision disagreed with its residue at any corner or mismatch sample, and the
+logic's self-checking bench and reset test found no failure and no unknown output.
+
+.. image:: plots/conversion.png
+   :width: 70%
+
+.. image:: plots/linearity.png
+   :width: 70%
+
+.. image:: plots/spectrum.png
+   :width: 70%
+
+The plots are made by ``make plots`` from that run's folders: the twelve inputs at each
+corner, the worst DNL and INL over the corners (each from the run that gave it), and
+the model's spectrum with noise at ff_hot, where its SNDR is lowest.
 
 Drawn stage core
 ----------------

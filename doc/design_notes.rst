@@ -230,7 +230,8 @@ because that testbench holds avg_log2 for one period only.
 
 A zero-delay simulation cannot show a recovery violation, so two kinds of test
 cover the synchronisers. The Icarus testbench tb_start runs 52 calibrations with
-the stage model, releasing rst_n or raising cal_start at sixteen phases of the
+the stage model of the time (it runs on the real-number model in model/ now),
+releasing rst_n or raising cal_start at sixteen phases of the
 period, at 50 ps and 1 ps on either side of both edges and exactly on them, with k
 from 0 to 3. Every case passed: cal_busy rose on the predicted edge and stayed high
 for 2 + 35 * 2^k rising edges, the ratio errors and offset matched the model's

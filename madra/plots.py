@@ -87,7 +87,7 @@ def density(plt, output, runs):
     bottom.set_xlabel("code")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Calibrated DNL and INL at the worst corner, model, noise off, 256 averages")
+    figure.suptitle("Calibrated DNL and INL, worst corner, model, noise off", fontsize=11)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -13,7 +13,10 @@ synthesisable SystemVerilog that runs in ngspice through d_cosim. The stage core
 layout/madra_mdac.tcl and signed off on its own in signoff/madra_mdac.toml (DRC, LVS,
 extraction and a residue-gain row). Every bench that simulates the core uses its
 extracted netlist; the other blocks (comparators, ladder, bias generator, clock
-generator and the stage glue) are schematics.
+generator and the stage glue) are schematics. A real-number SystemVerilog model of the
+two stages, with parameters simulated at the same corner, runs behind the same logic
+for the INL, DNL and SNDR figures, and the logic goes through the kit's stock
+OpenROAD flow.
 
 ![The drawn stage core](doc/plots/madra_mdac_layout.png)
 
@@ -62,44 +65,72 @@ input, and only then opens the bottom plates and the feedback of the amplifying 
 
 ## Results
 
-All figures are schematic simulations, made before the stage core was drawn (the
-datasheet lists the extracted core's figures). They come from one run of
-`.ci/run` on a fresh clone of commit 63bf6eb with an empty HOME, on 2026-12-20
-(`signoff run signoff/madra.toml`, ending SIGNOFF OPEN; its table is
-`build/signoff/madra/spec/table.md`). Mismatch samples use signoff's fixed seeds. The
-rows of the model, the logic bench and the flow have no figures: those parts are not
-built.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit
+8d33bcf with an empty HOME, on 2026-12-21. `signoff run signoff/madra.toml` ended
+**SIGNOFF PASS** (29 of 29 spec items, 3 of 3 planted faults) and `signoff run
+signoff/madra_mdac.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction, the residue
+row and the layout fault). The run took 2342 s of wall time on this machine's 8 cores
+and 254.6 min of CPU, more than the 200 minutes aimed at (listed in signoff/pending).
+The commits after it change documents, plots, the plot script and its Makefile
+target, signoff/pending (one row of the project's own, CI's CPU time) and .ci/run, which
+now also prints signoff/pending; a second fresh-clone run checks that last commit (see
+the end of this section). Mismatch samples use signoff's fixed seeds.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+The stage core is simulated from its extracted netlist in every bench that lists it
+(settling, loop, noise, edges, conversion, linearity). The comparators, ladder, bias
+generator, clock generator and stage glue are schematics. signoff's own table calls a
+row "schematic" whenever any block of its bench is, so it says schematic for these rows
+too.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist, bench |
 |---|---|---|---|---|---|---|
-| conversion_typical, conversion (error from best line, LSB) | 2 at tt, 4 | 0.401 | 0.401 | 0.401 | 0.401 | conversion: transistors, logic in d_cosim |
-| conversion_mismatch (LSB, 3 samples at tt) | 2 | 0.337, 0.401, 0.698 | | | | conversion, tt mismatch |
-| power (mW: supply + logic) | 3.5 at tt | 1.393 (1.345 + 0.048) | 0.876 | 1.249 | 2.185 | conversion; logic share from OpenSTA with the run's activity |
-| conversion_d11 (final decisions against r10) | 0 | 0 | **1, unmet** | 0 | 0 | conversion; listed in signoff/pending |
-| settling (ns to 0.05 %) | 140 | 67.5 | 97.4 | 85.5 | 47.8 | settling |
-| phase_margin, amplify (deg) | 60 | 93.8 | 92.7 | 94.3 | 94.3 | loop, differential Tian probe |
-| phase_margin_sampling (deg) | 60 | 78.5 | 72.8 | 75.4 | 78.9 | loop |
-| cm_stability, amplify (%) | 5 | 0.41 | 0.38 | 0.38 | 0.44 | loop |
-| cm_stability_sampling (%) | 5 | 0.55 | 0.55 | 0.51 | 0.56 | loop |
-| noise (LSB rms, input-referred) | 0.3 | 0.199 | 0.161 | 0.207 | 0.237 | noise: .noise estimate with kT/C |
-| startup (us, worse ramp) | 15 | 8.50 | 8.91 | 8.35 | 8.26 | startup |
-| inl, dnl, agreement, sndr (stretch) | 1, 0.5, 1, 58 dB | | | | | not built (model) |
-| logic bench and reset, flow rows | | | | | | not built |
+| inl (LSB, worst of five ratio-error runs) | 1 | 0.196 | 0.184 | 0.179 | 0.286 | model, parameters from the extracted core and schematic blocks; linearity |
+| dnl (LSB, same runs) | 0.5 | 0.267 | 0.275 | 0.275 | 0.274 | model; linearity |
+| sndr (dB, stretch, model with noise) | 58 | 60.12 | 60.62 | 60.02 | 59.65 | model; linearity |
+| agreement (model against transistor codes, LSB rms) | 1 | 0.500 | 0.000 | 0.000 | 0.289 | model and transistors; conversion |
+| conversion_typical, conversion (LSB from best line; unquantized in brackets) | 2 at tt, 4 | 0.337 (0.138) | 0.337 (0.151) | 0.422 (0.155) | 0.474 (0.085) | transistors, logic in d_cosim; conversion |
+| conversion_mismatch (LSB, 3 samples at tt) | 2 | 0.474 (0.112), 0.474 (0.113), 0.474 (0.096) | | | | conversion |
+| conversion_d11, conversion_d11_mismatch (final decisions against r10) | 0 | 0; 0, 0, 0 | 0 | 0 | 0 | conversion |
+| power (mW: supply + logic) | 3.5 at tt | 1.479 (1.352 + 0.127) | 0.962 | 1.335 | 2.272 | conversion; logic from OpenSTA on the routed netlist with the run's activity |
+| settling (ns to 0.05 %) | 140 | 70.9 | 102.0 | 89.5 | 50.4 | extracted core; settling |
+| settling_mismatch (ns, 3 samples at tt) | 140 | 66.6, 67.3, 74.2 | | | | settling |
+| phase_margin, amplify (deg) | 60 | 92.1 | 91.2 | 92.8 | 92.6 | extracted core; loop |
+| phase_margin_sampling (deg) | 60 | 76.0 | 70.1 | 73.0 | 76.4 | extracted core; loop |
+| cm_stability, amplify (%) | 5 | 1.59 | 1.39 | 1.34 | 1.87 | extracted core; loop |
+| cm_stability_sampling (%) | 5 | 1.99 | 1.87 | 1.72 | 2.25 | extracted core; loop |
+| noise (LSB rms, .noise estimate with kT/C) | 0.3 | 0.191 | 0.154 | 0.199 | 0.227 | extracted core; noise |
+| startup (us, worse ramp) | 15 | 8.50 | 8.91 | 8.36 | 8.27 | schematic; startup |
+| edge_strobes, edge_controls (ns) | 1 | 1.50, 7.60 | 1.89, 9.19 | 2.08, 10.61 | 1.23, 6.38 | edges |
+| comparator_offset_hi, _lo (mV, mean and 3 sigma, 8 samples) | +-60 | 36.2, 25.5 | 47.4, 19.9 | | | schematic; comparator |
+| comparator_decision (ns, worst sample) | 3 | 0.99 | 1.57 | | | comparator |
+| comparator_reversals | 0 | 0 | 0 | | | comparator |
+| residue_gain (1 - G, core alone) | 7e-4 | 2.28e-4 | 0.93e-4 | 1.41e-4 | 5.36e-4 | extracted core; residue (madra_mdac.toml) |
+| logic_bench (failures), logic_reset (unknown outputs) | 0 | 0, 0 | | | | RTL around the model in Icarus; logic |
+| flow_routing, flow_setup, flow_hold, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 1.59 ns, 0.12 ns, 5 % | | | | routed logic at the flow's ss 1.60 V 100 C and ff 1.95 V -40 C; flow |
 
-Other figures of the same conversion runs: internal reference drop 0.54 to 0.67 mV,
-measured ratio errors a_A and a_B from 6e-5 to 1.8e-4, converter offset 0 LSB, gain
-error 0.09 %. The tt conversion took 1406 s of ngspice CPU. The planted fault (the
-start-up device's output left unconnected) is caught by the startup row.
+The comparator rows show the worst of the mean plus or minus three sigma. The margins of
+every row are the distance of these figures from the limit column; the benches also
+print them (for example inl_margin_lsb, model_margin_lsb, offset_margin_mv). Other
+figures of the same conversion runs: internal reference drop 0.56 to 0.68 mV,
+calibrated ratio errors -7.3e-4 to +0.6e-4, converter offset -0.25 to -1.0 LSB. The
+linearity bench runs the model with the core's simulated ratio error and with three
+sigma of the kit's MIM mismatch (a = +-5.4e-3) in both stages in all four sign
+combinations. The worst INL came from one of those combinations at every corner, and
+the worst DNL at three corners (at one, the run without added ratio errors). The
+routed logic has 6650 cells on 41462 um2 of cell area.
 
 ![Twelve DC inputs after calibration](doc/plots/conversion.png)
 
-The plot is made by `make plots` (madra/plots.py) from the codes of the four corner
-runs of the conversion bench in that CI run.
+![Calibrated DNL and INL at the worst corner](doc/plots/linearity.png)
+
+The plots are made by `make plots` (madra/plots.py) from that CI run's conversion and
+linearity folders.
 
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA,
-Magic and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the
+OpenROAD with its flow scripts under `$FLOW_HOME`, Magic and KLayout, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with pytest and numpy (matplotlib for the plots), and `signoff`, the
 project's sign-off command. signoff's last line is its verdict: only **SIGNOFF PASS**
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, each row with its reason.
