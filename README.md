@@ -72,13 +72,13 @@ signoff/madra_mdac.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction, the resid
 row and the layout fault). The run took 2342 s of wall time on this machine's 8 cores
 and 254.6 min of CPU, more than the 200 minutes aimed at (listed in signoff/pending).
 Only SIGNOFF PASS is signed off.
-The commits after it change documents, plots, the plot script and its Makefile
-target, signoff/pending (one row of the project's own, CI's CPU time) and .ci/run, which
-now also prints signoff/pending. A second fresh-clone run of `.ci/run` on commit
-a7fecd3 (the last change to anything CI runs) exited 0 with both configurations at
-SIGNOFF PASS and the same figures in every row, in 2804 s of wall time and 303.1 min of
-CPU; the figures above are those
-of the first run. Mismatch samples use signoff's fixed seeds.
+
+The commits after it change documents, plots, the plot script and its Makefile target,
+signoff/pending (one row of the project's own, CI's CPU time) and .ci/run, which now
+also prints signoff/pending. A second fresh-clone run of `.ci/run` on commit a7fecd3
+(the last change to anything CI runs) exited 0 with both configurations at SIGNOFF
+PASS and the same figures in every row, in 2804 s of wall time and 303.1 min of CPU.
+Mismatch samples use signoff's fixed seeds.
 
 The stage core is simulated from its extracted netlist in every bench that lists it
 (settling, loop, noise, edges, conversion, linearity). The comparators, ladder, bias
