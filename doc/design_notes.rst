@@ -474,7 +474,8 @@ is not established. In the converter the thresholds stay at +-0.2 V, so nothing
 changed in the design; the comparator bench's first pass now spans +-192 mV in 16
 mV steps, nearly the whole redundancy window, and its second pass +-10 mV in 1 mV
 steps. The tt offsets moved by 0.1 mV with the new ramps (-2.71 and +2.57 mV against
--2.61 and +2.47 mV), within the 1 mV step.
+-2.61 and +2.47 mV), within the 1 mV step; the waveforms of the two runs were not
+compared, so the cause of that shift was not seen.
 
 Icarus 13 and the model's testbenches
 -------------------------------------
@@ -544,5 +545,7 @@ four and two sites of padding (placement failed at 106 % utilisation) did not he
 The logic has 6650 cells on a 306.5 um die, of which 245 flip-flops.
 
 The routed netlist with its parasitics puts the logic at 0.127 mW in the tt
-conversion, against 0.066 mW for the synthesised netlist on the same activity; the
-clock tree and the wires make up the difference.
+conversion, against 0.066 mW for the synthesised netlist on the same activity. The
+routed netlist adds 46 clock buffers, 20 clock inverters, 350 repair buffers and the
+wires' capacitance (the flow's final report of the CI run of commit 8d33bcf); the
+power estimate prints only its total, so the share of each was not seen.
