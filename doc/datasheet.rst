@@ -95,6 +95,23 @@ rising edge that samples ``cal_start`` high (edge 0), ``cal_busy`` rises on edge
 the first normal conversion samples on edge 3 + 35 2^k and its code is valid on edge
 9 + 35 2^k (edges 38 and 44 for k = 0).
 
+The calibration also waits for ``ready`` from the bias generator, which rises once the
+generator's current is near its final value and falls at once when the generator is
+powered down. The logic synchronises it with two flops that are cleared while it is low,
+and calls it steady once it has been high for four more rising edges, so the seventh
+rising edge after ``ready`` rises is the first that finds it steady. The calibration
+leaves idle on the first rising edge from edge 2 on that finds ``ready`` steady
+(edge C), and every later count moves with it:
+
+- ``cal_busy`` rises on edge 2 even while the calibration waits.
+- The first normal conversion samples on edge C + 1 + 35 2^k, and its code is valid on
+  edge C + 7 + 35 2^k.
+- A calibration that loses ``ready`` is abandoned on the next rising edge, with
+  ``cal_busy`` held high, and starts again from its first step on edge C of the next
+  rise.
+
+With ``ready`` steady before edge 2, C is edge 2 and the counts above hold unchanged.
+
 Real-number model
 -----------------
 
@@ -216,6 +233,13 @@ decision inputs connect one to one to the converter's pins.
      - 4
      - k, each calibration conversion is averaged 2^k times
      -
+   * - ready
+     - in
+     - 1
+     - the bias generator has started, asynchronous; the calibration waits for it, a code
+       is flagged only if it stayed steady through its conversion, and the calibration
+       results are kept while it is low
+     - ready
    * - a_hi, a_lo, b_hi, b_lo, x_hi, x_lo
      - in
      - 1 each
@@ -254,12 +278,14 @@ decision inputs connect one to one to the converter's pins.
    * - valid
      - out
      - 1
-     - high for one clock cycle from the rising edge that loads code
+     - high for one clock cycle from the rising edge that loads code; code is loaded only
+       when it is valid
      -
    * - cal_busy
      - out
      - 1
-     - high from the second rising edge after cal_start is taken until the offset is loaded
+     - high from the second rising edge after cal_start is taken until the offset is
+       loaded, while the calibration waits for ready too
      -
    * - offset
      - out
@@ -298,8 +324,11 @@ them were not simulated.
    * - clock clk
      - 2.5 MHz, 50 % duty, 0.5 ns edges, from 50 ohm; no other duty was simulated
    * - logic pins
-     - rst_n and cal_start may change at any time; avg_log2 must be steady while
+     - rst_n, cal_start and ready may change at any time; avg_log2 must be steady while
        cal_start rises
+   * - power-down
+     - the logic stays powered while the bias generator is powered down, and the clock
+       may be stopped in that time
 
 Timing
 ------
@@ -337,12 +366,29 @@ from the first rising edge that samples ``cal_start`` high (edge 0).
    * - calibration, edge 0 to the first valid code
      - 9 + 35 2^k
      - 17600 (k = 0), 3.588e6 (k = 8)
+   * - ready rising to the first rising edge that finds it steady
+     - 6 to 7
+     - 2400 to 2800
+   * - ready high before a conversion's start, for its code to be valid
+     - 6
+     - 2400
+   * - ready high after a conversion's start, up to the falling edge before its code
+     - 5.5
+     - 2200
 
 The calibration is taken from idle only. A ``cal_start`` while ``cal_busy`` is high,
 or after the calibration has ended, is ignored, and the logic keeps converting. To
 calibrate again, assert ``rst_n``, release it and raise ``cal_start``; the codes are
 not valid until the new calibration ends. A ``cal_start`` held high through reset
-starts the calibration as soon as the logic leaves reset.
+starts the calibration as soon as the logic leaves reset and ``ready`` is steady.
+
+When the bias generator is powered down, ``ready`` falls and the converter keeps
+converting, but no code is flagged valid until ``ready`` is steady again. The offset and
+ratio errors are kept through the power-down and any stop of the clock, and only
+``rst_n`` or a new calibration changes them. After ``ready`` returns, the converter
+converts with the old results and does not calibrate again. The conversion in which
+``ready`` falls, and every conversion that starts less than six periods after it rises
+again, gives no valid code.
 
 Changes from the reference converter
 ------------------------------------

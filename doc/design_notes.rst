@@ -549,3 +549,105 @@ conversion, against 0.066 mW for the synthesised netlist on the same activity. T
 routed netlist adds 46 clock buffers, 20 clock inverters, 350 repair buffers and the
 wires' capacitance (the flow's final report of the CI run of commit 8d33bcf); the
 power estimate prints only its total, so the share of each was not seen.
+
+Calibration before the bias generator had started
+-------------------------------------------------
+
+The logic took ``cal_start`` whenever it came, so a calibration could run on op-amps
+that the self-biased generator had not started yet. A conversion run at ss_cold with a
+10 us supply ramp and rst_n released at 1 us calibrated a_A = -1.499 and converted
+-0.78 V to code 43 ("Design review of the MADRA plan", section "Review of the second
+landing", case M1). The bias generator now gives ``ready``, and the logic waits for it.
+
+- ``ready`` enters through two rising-edge flops that are cleared while it is low, so a
+  fall is seen at once and a rise after two edges.
+- Four more flops, cleared by the synchronised level, fill with ones on the following
+  rising edges. The last one is sampled on the falling edge into ``ready_steady``, which
+  is all the rest of the logic reads. The rising-edge logic therefore never samples a
+  level that changed in its setup window, and the falling edge that strobes a
+  conversion's last decision also records whether the stages were still biased then,
+  even when the clock stops before the next rising edge.
+- A request leaves idle only with ``ready_steady`` high. ``cal_busy`` still rises on
+  edge 2, so the request is not lost while it waits.
+- A calibration that finds ``ready_steady`` low goes back to idle with ``cal_busy`` held
+  high and starts again from its first step, because the averages taken so far may hold
+  conversions of unbiased stages. Results that close after that are dropped.
+- A rising-edge count of edges in a row that found ``ready_steady`` high flags a code
+  valid only if all seven edges from its conversion's start to its load found it. The
+  sequencer keeps converting meanwhile, and the calibration results are left as they
+  are.
+
+Counted in rising edges, with ``ready`` rising between edge R0 and edge R1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - rising edge
+   * - synchronised ready high
+     - R2
+   * - ``ready_steady`` high, taken on the falling edge after
+     - R6
+   * - first edge that finds ``ready`` steady (C, when the calibration waits)
+     - R7
+   * - first normal conversion samples vin
+     - C + 1 + 35 * 2^k
+   * - its code valid
+     - C + 7 + 35 * 2^k
+   * - after a power-down, first conversion with a valid code starts on or after
+     - R7
+   * - after ``ready`` falls, calibration abandoned and codes unflagged from
+     - the first rising edge after the next falling edge
+
+With ``ready`` steady before the request, C is edge 2 and the conversion bench and the
+model keep their timing. The logic bench gained three cases on the model, which gained a
+``pd`` input and a ``ready`` output that follows it 2 us after it falls. ``ready_late``
+raises ``cal_start`` with the generator powered down and gets the terms and the
+seventeen codes of a run with ``ready`` up, bit for bit. ``pd_in_conversion`` powers the
+generator down 2.3 periods into a conversion for 7.5 periods; the five conversions from
+that one on give no code, and the next ten convert with the same terms and without a
+new calibration. ``pd_in_calibration`` powers it down in stage B's offset step; the
+calibration is abandoned on the next edge, starts again on edge 50 and matches the
+reference of its own conversions. tb_start's ready group raises ``ready`` around both
+clock edges and at sixteen phases of the period, with k from 0 to 3.
+
+The ready counter stayed unknown in simulation
+----------------------------------------------
+
+The first version counted the edges of a steady ``ready`` in a three-bit counter that was
+cleared only while the synchronised level was low. tb_decision_pairs drives ``ready``
+high from time zero, so the counter was never cleared, an unknown plus one stayed
+unknown, and the calibration waited forever with ``cal_busy`` high: 163 failures, the
+first "a_vin low in the first cycle of conversion 0" (Icarus run of the testbench, the
+counter printed at 20 us as ``xxx``). On silicon a counter that powers up at a random
+value also counts on to four, but a testbench cannot show it. The count is now a row of
+four flops that shift in ones, which fill from any start within four edges.
+
+Codes after conversions that gave none
+--------------------------------------
+
+The co-simulation wrapper filed each conversion's decisions in one of four places and
+gave the n-th code the place of the n-th conversion, which holds only while every
+conversion gives a code. With ``ready`` low for part of a run the codes no longer
+match their conversions. The wrapper now gives a code the one conversion whose d11 is
+captured on the edge that loads it, and logs an error line, which the log's reader
+refuses, when it finds none or two. The known-answer test drives ``ready`` low inside
+the conversion bench's schedule and compares every logged code's decisions with the
+model's decisions for that conversion. Its first version skipped four conversions,
+exactly the number of places, and passed with the old wrapper too (Icarus run of the
+test against the wrapper of the commit before). It now skips three, and the old wrapper
+fails it.
+
+The leakage of the stopped logic
+--------------------------------
+
+The flow bench also prints the routed logic's leakage with the clock stopped, from
+OpenSTA on the final netlist with the kit's ff 1.95 V 100 C Liberty, as a current from
+VPWR. The first script set every pin's activity relative to a clock and OpenSTA
+stopped with "-activity requires a clock to be defined". It now sets an absolute
+toggle density of zero, with every pin high half the time, and the reader refuses a
+report that shows internal or switching power. The flow run of the logic with
+``ready`` (``make flow FLOW_THREADS=2``, 1089 s) left no routing violation, 1.58 ns of
+setup slack and 0.11 ns of hold slack, on 42100 um2 of cells. Its leakage is 50.3 uW,
+25.8 uA from the supply, of which 9.0 uW in flip-flops (``signoff sim
+signoff/madra.toml flow``).

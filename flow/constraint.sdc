@@ -20,6 +20,11 @@ set chip_inputs [get_ports {rst_n cal_start avg_log2[*]}]
 set_input_delay -clock clk -max 100.0 $chip_inputs
 set_input_delay -clock clk -min 0.5 $chip_inputs
 
+# BIAS READY
+# ready comes from the bias generator at any time and clears its synchroniser while it is low,
+# so it is not timed.
+set_false_path -from [get_ports ready]
+
 # DECISIONS
 # A decision latch is strobed about 1.7 ns after the clock edge that ends the phase it reads and
 # settles within 3 ns of its strobe, then holds for a full cycle. Stage A's latches and the final

@@ -44,7 +44,8 @@ RESET_EDGES = 3
 CALIBRATION_EDGES = 3 + 35 * 2 ** AVERAGES_LOG2
 CONVERSION_PERIODS = 5
 
-DIGITAL_IN = ["clk", "rst_n", "cal_start", "k3", "k2", "k1", "k0", "a_hi", "a_lo", "b_hi", "b_lo", "x_hi", "x_lo"]
+DIGITAL_IN = ["clk", "rst_n", "cal_start", "k3", "k2", "k1", "k0", "a_hi", "a_lo", "b_hi", "b_lo", "x_hi", "x_lo",
+              "ready"]
 DIGITAL_OUT = ["a_vin", "a_calo", "a_cale", "a_fen", "a_fval", "b_calo", "b_cale", "b_fen", "b_fval",
                "final", "valid", "cal_busy"]
 
@@ -121,7 +122,9 @@ def deck(schedule, header, netlist, vdd, common_mode):
     lines += ["* LOGIC CONTROLS FROM THE BENCH",
               f"Vrst rst_n 0 {pwl([(0, 0), (RESET_RELEASE_S, 0), (RESET_RELEASE_S + CONTROL_EDGE_S, vdd)])}",
               f"Vcal cal_start 0 {pwl([(0, 0), (CAL_START_S, 0), (CAL_START_S + CONTROL_EDGE_S, vdd)])}",
-              "Vk k0 0 0", "Rk1 k0 k1 1", "Rk2 k0 k2 1", "Rk3 k0 k3 1", ""]
+              "Vk k0 0 0", "Rk1 k0 k1 1", "Rk2 k0 k2 1", "Rk3 k0 k3 1",
+              "* madra_adc has no ready pin, so the logic's ready is held high",
+              f"Vready ready 0 {vdd}", ""]
 
     digital_in = " ".join(f"d_{name}" for name in DIGITAL_IN)
     digital_out = " ".join(f"d_{name}" for name in DIGITAL_OUT)

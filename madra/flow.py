@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from madra.logic_power import PowerError, parse_power_report
+from madra.logic_power import PowerError, parse_power_report, power_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -16,6 +16,8 @@ PLATFORM = "sky130hd"
 DESIGN = "madra_logic"
 CORNERS = ("slow", "fast")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+LEAKAGE_SCRIPT = Path(__file__).resolve().parent / "logic_leakage.tcl"
+LEAKAGE_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 
 class FlowError(RuntimeError):
@@ -162,6 +164,50 @@ def read_figures(work):
     return figures
 
 
+# STANDBY LEAKAGE
+def supply_voltage(liberty):
+    """The VPWR level of a Liberty file, in volts."""
+    found = re.findall(r'^\s*voltage_map\s*\(\s*"VPWR"\s*,\s*(\S+?)\s*\)\s*;', liberty, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the Liberty file gives {len(found)} VPWR levels, not one")
+    try:
+        volts = float(found[0])
+    except ValueError:
+        raise FlowError(f"unreadable VPWR level {found[0]}") from None
+    if not 0 < volts < 5:
+        raise FlowError(f"VPWR level {volts} V is not a supply")
+    return volts
+
+
+def leakage_current_ua(report, volts):
+    """Supply current in uA of the leakage in a report_power table taken with every pin still."""
+    try:
+        columns = power_columns(report)
+    except PowerError as error:
+        raise FlowError(f"the leakage report: {error}") from error
+    if columns["internal"] > 0 or columns["switching"] > 0:
+        raise FlowError("the leakage report shows switching power, so its pins were not still")
+    if columns["leakage"] <= 0:
+        raise FlowError("the leakage report shows no leakage")
+    return columns["leakage"] / volts * 1e6
+
+
+def standby_leakage_ua(work):
+    """Leakage current of the routed logic with the clock stopped, at the kit's ff 1.95 V 100 C."""
+    if "PDK_ROOT" not in os.environ:
+        raise FlowError("PDK_ROOT is not set")
+    liberty = Path(os.environ["PDK_ROOT"]) / LEAKAGE_LIBERTY
+    if not liberty.is_file():
+        raise FlowError(f"no kit file {liberty}")
+    netlist, _ = netlist_views(work)
+    env = dict(os.environ, MADRA_LIBERTY=str(liberty), MADRA_NETLIST=str(netlist))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(LEAKAGE_SCRIPT)], env=env,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise FlowError(f"sta failed on the leakage script: {(done.stdout + done.stderr)[-500:]}")
+    return leakage_current_ua(done.stdout, supply_voltage(liberty.read_text()))
+
+
 # RUN
 def flow_home():
     home = os.environ.get("FLOW_HOME")
@@ -211,6 +257,7 @@ def main(argv=None):
             wall, cpu = run_flow(args.work, args.threads)
         figures = read_figures(args.work)
         netlist_views(args.work)
+        leakage = standby_leakage_ua(args.work)
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -221,6 +268,7 @@ def main(argv=None):
     for corner in CORNERS:
         name = f"logic_power_{corner}_mw"
         print(f"{name} = {figures[name]:.4f}")
+    print(f"leakage_ua = {leakage:.4f}")
     if not args.read_only:
         print(f"flow_wall_s = {wall:.0f}")
         print(f"flow_cpu_s = {cpu:.0f}")

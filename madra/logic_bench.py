@@ -17,7 +17,8 @@ MODEL = [ROOT / "model" / "madra_model_stage.sv", ROOT / "model" / "madra_model.
          BENCH / "madra_model_reference.sv"]
 
 CASES = ["ideal", "calibration", "calibration_swapped", "averaging_1", "averaging_2", "averaging_3",
-         "offset_negative", "offset_positive", "reset_in_calibration", "start_while_busy"]
+         "offset_negative", "offset_positive", "reset_in_calibration", "start_while_busy", "ready_late",
+         "pd_in_conversion", "pd_in_calibration"]
 
 # Icarus and vvp report their own faults in lines like these, whatever the exit status.
 TOOL_FAULT = re.compile(r"^(VVP ERROR|ERROR|FATAL|Error|error)\b|internal error|segmentation", re.M)

@@ -14,7 +14,7 @@ CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = ("verilog/primitives.v", "verilog/sky130_fd_sc_hd.v")
 CLOCK_NS = 400.0
-INPUTS = ("clk", "rst_n", "cal_start", "avg_log2", "a_hi", "a_lo", "b_hi", "b_lo", "x_hi", "x_lo")
+INPUTS = ("clk", "rst_n", "cal_start", "avg_log2", "a_hi", "a_lo", "b_hi", "b_lo", "x_hi", "x_lo", "ready")
 OUTPUTS = ("a_vin", "a_cal_off", "a_cal_err", "a_force_en", "a_force_val", "b_cal_off", "b_cal_err",
            "b_force_en", "b_force_val", "final_decision", "code", "valid", "cal_busy", "offset",
            "ratio_error_a", "ratio_error_b")
@@ -28,6 +28,11 @@ class PowerError(RuntimeError):
 # REPORT
 def parse_power_report(text):
     """Total power in watts from the table printed by OpenSTA's report_power."""
+    return power_columns(text)["total"]
+
+
+def power_columns(text):
+    """Internal, switching, leakage and total power in watts from the Total row of report_power."""
     lines = text.splitlines()
     header = [n for n, line in enumerate(lines)
               if line.split()[:5] == ["Group", "Internal", "Switching", "Leakage", "Total"]]
@@ -48,7 +53,7 @@ def parse_power_report(text):
     # The table prints three digits, so the parts add up to the total within rounding only.
     if abs(internal + switching + leakage - total) > 0.01 * total:
         raise PowerError("power report Total row does not add up")
-    return total
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
 
 
 # VCD

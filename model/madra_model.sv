@@ -14,12 +14,14 @@ module madra_model (
     input  logic b_force_en,
     input  logic b_force_val,
     input  logic final_decision,
+    input  logic pd,                  // bias generator powered down
     output logic a_hi,
     output logic a_lo,
     output logic b_hi,
     output logic b_lo,
     output logic x_hi,
-    output logic x_lo
+    output logic x_lo,
+    output logic ready                // bias generator started
 );
 
   // Each stage acts this long after the edge that ends its sampling phase. The logic changes a
@@ -31,6 +33,7 @@ module madra_model (
 
   real    vref = 0.8;
   real    noise_v = 0.0;                // input-referred, V rms
+  real    wake_ns = 2000.0;             // from pd falling, or from power-up, to ready
   bit     noise_on = 1'b0;
   integer seed = 1;
 
@@ -82,6 +85,34 @@ module madra_model (
       return 0.0;
     return noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
+
+  // BIAS
+  // The stages lose their bias and their residues at once when pd rises, and get them back with
+  // ready, wake_ns after pd falls. pd high at power-up keeps them unbiased until it falls.
+  initial begin
+    ready = 1'b0;
+    forever begin
+      if (pd !== 1'b0)
+        @(negedge pd);
+      fork : waking
+        #(wake_ns) ready = 1'b1;
+        @(posedge pd);
+      join_any
+      disable waking;
+      if (ready)
+        @(posedge pd);
+      ready = 1'b0;
+    end
+  end
+
+  always @(ready) begin
+    stage_a.biased = ready;
+    stage_b.biased = ready;
+    if (!ready) begin
+      stage_a.residue = 0.0;
+      stage_b.residue = 0.0;
+    end
+  end
 
   // RECORDS
   // Every sample carries its conversion and the index of the decision taken on it. A normal

@@ -11,7 +11,8 @@ module madra_model_harness;
   logic        cal_start = 1'b0;
   logic [3:0]  avg_log2 = 4'd0;
   real         vin = 0.0;
-  logic        a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
+  logic        pd = 1'b0;
+  logic        a_hi, a_lo, b_hi, b_lo, x_hi, x_lo, ready;
   logic        a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic        b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision;
   logic [9:0]  code;
@@ -22,8 +23,8 @@ module madra_model_harness;
 
   madra_model model (
       .clk, .vin, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
-      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision,
-      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo);
+      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision, .pd,
+      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo, .ready);
 
   always #(PERIOD / 2.0) clk = ~clk;
 
@@ -114,7 +115,7 @@ module madra_model_harness;
   // floor, read as the edge that loads the code arrives, and the decisions the model took.
   // Unknown bits are found through the reduction XOR, because $isunknown of Icarus 13 reports
   // some known concatenations as unknown.
-  integer log_file;
+  integer log_file = 0;
   integer codes = 0;
   integer normal_ids [$];
   real    unquantized;
@@ -156,6 +157,15 @@ module madra_model_harness;
       log_code();
   end
 
+  always @(posedge cal_busy)
+    if (rst_n)
+      $fwrite(log_file, "calibrate %0.3f\n", $realtime);
+
+  // The file opens at time 0, so a change at time 0 may go unlogged.
+  always @(calibration.ready_seen)
+    if (log_file != 0 && (calibration.ready_seen === 1'b0 || calibration.ready_seen === 1'b1))
+      $fwrite(log_file, "ready %0.3f %0d\n", $realtime, calibration.ready_seen);
+
   always @(negedge cal_busy)
     if (rst_n) begin
       if ((^{offset, ratio_error_a, ratio_error_b}) === 1'bx)
@@ -165,8 +175,9 @@ module madra_model_harness;
     end
 
   // RUN
-  // rst_n is released on a falling edge, cal_start is raised two cycles later for one cycle,
-  // and avg_log2 is steady from the start.
+  // rst_n is released on a falling edge once the model's ready is up, and cal_start is raised two
+  // cycles later for one cycle, by when ready is steady, so the calibration starts with the request.
+  // avg_log2 is steady from the start.
   initial begin
     integer cycles, limit;
     read_settings();
@@ -180,6 +191,7 @@ module madra_model_harness;
     if (log_file == 0)
       $fatal(1, "cannot write %s", output_path);
 
+    wait (ready === 1'b1);
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);

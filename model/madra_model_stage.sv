@@ -19,6 +19,7 @@ module madra_model_stage (
   real comparator_lo = 0.0;
   real comparator_hi_x = 0.0;         // the pair as the final decision sees it
   real comparator_lo_x = 0.0;
+  bit  biased = 1'b1;                 // the op-amp has its bias current
 
   real residue = 0.0;
 
@@ -49,9 +50,10 @@ module madra_model_stage (
   // AMPLIFY
   // C1 and C2 leave the sampling phase holding v1 and v2 against a summing node reset to the
   // output. C1 then closes the loop and C2 moves to d vref, so C1 v1 + C2 v2 = C1 r + C2 d vref.
-  // With v1 = v2 = v this is r = G ((2 + a) v - (1 + a) d vref) + offset.
+  // With v1 = v2 = v this is r = G ((2 + a) v - (1 + a) d vref) + offset. An unbiased op-amp
+  // leaves both outputs at the common mode.
   task automatic amplify(input real v1, input real v2, input integer d);
-    residue = gain * (v1 + (1.0 + ratio) * (v2 - d * vref)) + offset;
+    residue = biased ? gain * (v1 + (1.0 + ratio) * (v2 - d * vref)) + offset : 0.0;
   endtask
 
 endmodule

@@ -10,6 +10,7 @@ module madra_logic (
     input  logic               b_lo,
     input  logic               x_hi,
     input  logic               x_lo,
+    input  logic               ready,           // bias generator started, asynchronous
     output logic               a_vin,
     output logic               a_cal_off,
     output logic               a_cal_err,
@@ -38,8 +39,10 @@ module madra_logic (
   localparam logic signed [31:0] ONE = 32'sd1 <<< FRAC;
 
   // STEPS
-  // The first normal conversion starts (samples vin) on rising edge 3 + 35 * 2^k, counted
-  // from the rising edge that first samples cal_start high, edge 0. Edge 2 leaves IDLE.
+  // Counted from the rising edge that first samples cal_start high (edge 0), cal_busy rises on
+  // edge 2. The calibration leaves IDLE on the first rising edge from edge 2 on that finds ready
+  // steady (edge C, which is edge 2 when ready is already steady), and the first normal
+  // conversion starts (samples vin) on edge C + 1 + 35 * 2^k.
   localparam logic [2:0] IDLE   = 3'd0;
   localparam logic [2:0] SETUP  = 3'd1;
   localparam logic [2:0] A_OFF  = 3'd2;
@@ -127,11 +130,51 @@ module madra_logic (
 
   assign start_seen = start_sync[1];
 
+  // READY SYNCHRONISER
+  // ready falls at any time when the bias generator is powered down. Its two flops are cleared
+  // while it is low, and the rest of the logic sees it only through ready_steady. ready must
+  // stay high for READY_EDGES rising edges (1.6 us at 2.5 MHz, over ten times the 140 ns settling
+  // allowance), so that the op-amps and their common-mode loops have left the unbiased state
+  // after the generator's own current is near final.
+  localparam int READY_EDGES = 4;
+  localparam logic [2:0] CONVERSION_EDGES = 3'd6;  // from a conversion's start to its code
+
+  logic [1:0] ready_sync;
+  logic [READY_EDGES-1:0] ready_age;
+  logic       ready_seen, ready_steady;
+
+  always_ff @(posedge clk or negedge ready) begin
+    if (!ready)
+      ready_sync <= '0;
+    else
+      ready_sync <= {ready_sync[0], 1'b1};
+  end
+
+  assign ready_seen = ready_sync[1];
+
+  always_ff @(posedge clk or negedge ready_seen) begin
+    if (!ready_seen)
+      ready_age <= '0;
+    else
+      ready_age <= {ready_age[READY_EDGES-2:0], 1'b1};
+  end
+
+  // ready_steady is taken on the falling edge, so the rising-edge logic reads a level that settled
+  // half a period earlier. It is also the edge that strobes a conversion's last decision, so a
+  // fall before that strobe reaches the edge that loads the code, even if the clock stops between.
+  always_ff @(negedge clk or negedge fall_rst_n) begin
+    if (!fall_rst_n)
+      ready_steady <= 1'b0;
+    else
+      ready_steady <= ready_age[READY_EDGES-1];
+  end
+
   // SEQUENCE STATE
   logic [2:0]  step;
   logic [15:0] rep;
   logic [2:0]  cycle;
   logic [3:0]  average_log2;
+  logic [2:0]  steady_edges;
 
   logic        last_cycle;
   logic        last_rep;
@@ -161,9 +204,23 @@ module madra_logic (
     next_step = following_step;
     next_rep = following_rep;
     next_cycle = following_cycle;
-    if (step == IDLE && start_seen)
-      next_step = SETUP;
+
+    // A calibration waits for ready, and one that loses it starts again from its first step,
+    // because the conversions averaged so far may have been taken on unbiased stages.
+    if (step == IDLE) begin
+      if ((start_seen || cal_busy) && ready_steady)
+        next_step = SETUP;
+    end else if (cal_busy && !ready_steady) begin
+      next_step = IDLE;
+      next_rep = '0;
+      next_cycle = '0;
+    end
   end
+
+  // A code is flagged valid only if every rising edge from its conversion's start to the one that
+  // loads it found ready steady.
+  logic conversion_ready;
+  assign conversion_ready = ready_steady && steady_edges >= CONVERSION_EDGES;
 
   // A normal conversion samples vin in the cycle that begins on this rising edge.
   logic conversion_starts;
@@ -286,6 +343,7 @@ module madra_logic (
       rep <= '0;
       cycle <= '0;
       average_log2 <= '0;
+      steady_edges <= '0;
       cal_busy <= 1'b0;
       a_vin <= 1'b0;
       a_cal_off <= 1'b0;
@@ -315,9 +373,13 @@ module madra_logic (
       step <= next_step;
       rep <= next_rep;
       cycle <= next_cycle;
+      if (!ready_steady)
+        steady_edges <= '0;
+      else if (steady_edges != 3'd7)
+        steady_edges <= steady_edges + 3'd1;
 
-      // calibration starts from idle only
-      if (step == IDLE && start_seen) begin
+      // calibration requested from idle only
+      if (step == IDLE && start_seen && !cal_busy) begin
         average_log2 <= average_seen;
         cal_busy <= 1'b1;
       end
@@ -347,18 +409,21 @@ module madra_logic (
       x_tag_owner <= step;
 
       // capture A and extra decisions
+      // A result that closes after its calibration was abandoned is dropped.
       acc_rise <= a_tag_first ? a_term : rise_partial + a_term;
       valid <= 1'b0;
-      if (x_tag_close) begin
+      if (x_tag_close && step != IDLE) begin
         case (x_tag_owner)
-          RUN: begin
-            code <= coded(result);
-            valid <= 1'b1;
-          end
-          OFFSET: begin
-            offset <= 32'(rise_scaled >>> average_log2);
-            cal_busy <= 1'b0;
-          end
+          RUN:
+            if (conversion_ready) begin
+              code <= coded(result);
+              valid <= 1'b1;
+            end
+          OFFSET:
+            if (ready_steady) begin
+              offset <= 32'(rise_scaled >>> average_log2);
+              cal_busy <= 1'b0;
+            end
           A_ERR: ratio_error_a <= 32'(rise_scaled >>> average_log2);
           default: ;
         endcase
@@ -386,7 +451,7 @@ module madra_logic (
 
       // capture B decisions
       acc_fall <= b_tag_first ? b_term : fall_partial;
-      if (b_tag_close)
+      if (b_tag_close && step != IDLE)
         ratio_error_b <= 32'(fall_scaled >>> average_log2);
     end
   end

@@ -107,8 +107,10 @@ def run_bench(program, folder, deck, **model):
     result = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True, cwd=folder,
                             timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    records = [(float(sampled) * 1e-9, float(begin) * 1e-9, float(until) * 1e-9) for sampled, begin, until
-               in re.findall(r"^conversion \d+ sampled (\S+) r10 (\S+) (\S+)$", result.stdout, flags=re.MULTILINE)]
+    found = re.findall(r"^conversion \d+ sampled (\S+) r10 (\S+) (\S+) decisions((?: -?\d){11})$", result.stdout,
+                       flags=re.MULTILINE)
+    records = [(float(sampled) * 1e-9, float(begin) * 1e-9, float(until) * 1e-9, [int(d) for d in taken.split()])
+               for sampled, begin, until, taken in found]
     return logiclog.read(folder / "madra_logic.log"), records
 
 
@@ -119,7 +121,7 @@ def test_r10_is_read_while_stage_b_holds_it(program, tmp_path):
     log, records = run_bench(program, tmp_path, deck)
     assert len(records) >= len(conversion.INPUTS_V)
     for index, at in enumerate(r10_instants(deck)):
-        sampled, begin, until = records[index]
+        sampled, begin, until, _ = records[index]
         # stage A samples the input in the half-cycle before the falling edge that opens a conversion
         assert sampled - PERIOD_S / 2 == pytest.approx(schedule.start(index), abs=2e-9), index
         assert begin < at < until and until - begin == pytest.approx(PERIOD_S / 2, abs=1e-9), index
@@ -133,13 +135,33 @@ def test_every_conversion_is_found_with_its_own_input(program, tmp_path):
     found = conversion.logged_conversions(log, schedule)
     assert len(found) == len(conversion.INPUTS_V)
     steps = differential_input(deck)
-    for index, (value, entry, (sampled, _, _)) in enumerate(zip(conversion.INPUTS_V, found, records)):
+    for index, (value, entry, (sampled, _, _, taken)) in enumerate(zip(conversion.INPUTS_V, found, records)):
         # the input holds its value over the whole sampling phase
         for time in (sampled - PERIOD_S / 2, sampled):
             assert value_at(steps, time) == pytest.approx(value, abs=1e-9), index
         ideal = 512 + 512 * value / VREF_V
         assert abs(entry.unquantized_lsb - ideal) < 0.5, index
         assert entry.time_ns * 1e-9 < stop_time(deck)
+        assert entry.decisions == taken, index
+
+
+def test_codes_keep_their_own_decisions_across_conversions_without_code(program, tmp_path):
+    # ready low from 2.3 periods into conversion 3 for 2 us: conversions 3 to 5 give no code, three of
+    # the four places the wrapper keeps
+    deck = bench_deck()
+    schedule = conversion.Schedule(PERIOD_S)
+    low = schedule.start(3) + 2.3 * PERIOD_S
+    log, records = run_bench(program, tmp_path, deck, ready_low=f"{low * 1e9:.3f}",
+                             ready_high=f"{(low + 2e-6) * 1e9:.3f}")
+    assert [level for _, level in log.ready] == [1, 0, 1]
+    loaded = [round((entry.time_ns * 1e-9 - schedule.start(0) - 6 * PERIOD_S) / (5 * PERIOD_S))
+              for entry in log.conversions]
+    assert loaded == [0, 1, 2, 6, 7, 8, 9, 10, 11]
+    for index, entry in zip(loaded, log.conversions):
+        sampled, _, _, taken = records[index]
+        assert sampled - PERIOD_S / 2 == pytest.approx(schedule.start(index), abs=2e-9), index
+        assert entry.decisions == taken, index
+        assert entry.unquantized_lsb == pytest.approx(512 + 512 * conversion.INPUTS_V[index] / VREF_V, abs=0.5)
 
 
 def test_conversion_bench_is_no_longer_than_before():

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from madra import flow
-from madra.flow import (FlowError, derate_percent, design_area, final_figures, main, read_figures,
-                        report_sections, route_violations)
+from madra.flow import (FlowError, derate_percent, design_area, final_figures, leakage_current_ua, main,
+                        read_figures, report_sections, route_violations, standby_leakage_ua, supply_voltage)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 ROOT = Path(__file__).parent.parent
@@ -144,6 +144,66 @@ def test_derate_left_uncovered_fails(lines):
         derate_percent("\n".join(lines) + "\n")
 
 
+# STANDBY LEAKAGE
+LIBERTY = """library (sky130_fd_sc_hd__ff_100C_1v95) {
+    nom_voltage : 1.9500000000;
+    voltage_map("KAPWR", 1.9500000000);
+    voltage_map("VPWR", 1.9500000000);
+    voltage_map("VSS", 0.0000000000);
+"""
+
+
+def test_leakage_current_from_the_supply():
+    # 50.3 uW at 1.95 V; the same power at 1.8 V would read 27.94 uA
+    assert leakage_current_ua(case("leakage.rpt"), 1.95) == pytest.approx(25.795, abs=0.001)
+    assert leakage_current_ua(case("leakage.rpt"), 1.8) == pytest.approx(27.944, abs=0.001)
+
+
+def test_supply_voltage_of_the_liberty():
+    assert supply_voltage(LIBERTY) == pytest.approx(1.95)
+    assert supply_voltage(LIBERTY.replace('"VPWR", 1.95', '"VPWR", 1.60')) == pytest.approx(1.60)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace('voltage_map("VPWR", 1.9500000000);\n', ""),
+    lambda t: t + '    voltage_map("VPWR", 1.6000000000);\n',
+    lambda t: t.replace('"VPWR", 1.9500000000', '"VPWR", 1.95v'),
+    lambda t: t.replace('"VPWR", 1.9500000000', '"VPWR", 0.0'),
+])
+def test_damaged_liberty_fails(damage):
+    with pytest.raises(FlowError):
+        supply_voltage(damage(LIBERTY))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("Total                  0.00e+00   0.00e+00   5.03e-05   5.03e-05",
+                        "Total                  1.00e-06   0.00e+00   5.03e-05   5.13e-05"),
+    lambda t: t.replace("Total                  0.00e+00   0.00e+00   5.03e-05   5.03e-05",
+                        "Total                  0.00e+00   2.00e-06   5.03e-05   5.23e-05"),
+    lambda t: t.replace("Total                  0.00e+00   0.00e+00   5.03e-05   5.03e-05",
+                        "Total                  0.00e+00   0.00e+00   5.0x-05   5.03e-05"),
+    lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("Total")),
+    lambda t: "",
+])
+def test_leakage_report_with_switching_or_damage_fails(damage):
+    with pytest.raises(FlowError):
+        leakage_current_ua(damage(case("leakage.rpt")), 1.95)
+
+
+def test_leakage_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(FlowError):
+        standby_leakage_ua(ROOT / "build" / "flow")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(FlowError):
+        standby_leakage_ua(ROOT / "build" / "flow")
+
+
+# Slow: OpenSTA on the routed netlist that make flow left in build/flow, about two seconds.
+def test_leakage_of_the_routed_logic():
+    assert 1.0 < standby_leakage_ua(ROOT / "build" / "flow") < 1000.0
+
+
 # FOLDERS
 def test_read_figures_of_a_run(tmp_path):
     figures = read_figures(finished_run(tmp_path))
@@ -161,7 +221,8 @@ def test_missing_file_fails(tmp_path, name, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_read_only_needs_the_routed_views(tmp_path, capsys):
+def test_read_only_needs_the_routed_views(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(flow, "standby_leakage_ua", lambda work: 25.7949)
     folder = finished_run(tmp_path)
     assert main([str(folder), "--read-only"]) == 1
     results = flow.stage_folder(folder, "results")
@@ -172,6 +233,19 @@ def test_read_only_needs_the_routed_views(tmp_path, capsys):
     assert "route_violations = 3\n" in printed
     assert "setup_slack_ns = -0.42\n" in printed
     assert "logic_power_fast_mw = 0.6420\n" in printed
+    assert "leakage_ua = 25.7949\n" in printed
+
+
+def test_read_only_fails_without_its_leakage(tmp_path, capsys, monkeypatch):
+    def no_leakage(work):
+        raise FlowError("sta failed on the leakage script")
+
+    monkeypatch.setattr(flow, "standby_leakage_ua", no_leakage)
+    folder = finished_run(tmp_path)
+    for name in ("6_final.v", "6_final.spef"):
+        (flow.stage_folder(folder, "results") / name).write_text("x\n")
+    assert main([str(folder), "--read-only"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_work_folder_outside_the_flow_and_the_sources(tmp_path, monkeypatch):

@@ -105,11 +105,13 @@ def test_disagreements_refuse_garbage():
 # LOGIC LOG
 def test_logic_log_reads_every_kind_of_line(tmp_path):
     path = tmp_path / "madra_logic.log"
-    path.write_text("start 1000\ncode 3000.5 700 1 0 -1 1 0 0 1 -1 0 1 1 unquantized 700.250000\n"
-                    "code 3002.5 0 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 unquantized -1.5\n"
-                    "cal a_a 0.0031 a_b -0.0012 offset_lsb -0.75\n")
+    path.write_text("ready 600 1\ncalibrate 1000\ncal a_a 0.0031 a_b -0.0012 offset_lsb -0.75\nstart 1000\n"
+                    "code 3000.5 700 1 0 -1 1 0 0 1 -1 0 1 1 unquantized 700.250000\nready 3001 0\nready 3001.5 1\n"
+                    "code 3002.5 0 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 unquantized -1.5\n")
     log = logiclog.read(path)
     assert log.starts == [1000.0]
+    assert log.calibrations == [1000.0]
+    assert log.ready == [(600.0, 1), (3001.0, 0), (3001.5, 1)]
     assert log.conversions[0].code == 700
     assert log.conversions[0].decisions == [1, 0, -1, 1, 0, 0, 1, -1, 0, 1, 1]
     assert log.conversions[0].unquantized_lsb == 700.25
@@ -126,8 +128,32 @@ DECISIONS = "1 0 -1 1 0 0 1 -1 0 1 1"
                                   f"code 1 700 {DECISIONS} level 700.5\n", f"code 1 700 {DECISIONS} unquantized 701.0\n",
                                   f"code 1 700 {DECISIONS} unquantized 699.999\n", f"code 1 700 {DECISIONS} unquantized nan\n",
                                   f"code 1 700 {DECISIONS} unquantized 700.5 1\n", "start\n", "start inf\n",
-                                  "cal a_a x a_b 0 offset_lsb 0\n", "hello 1\n"])
+                                  "calibrate 1\ncal a_a x a_b 0 offset_lsb 0\n", "hello 1\n", "calibrate\n",
+                                  "calibrate nan\n", "calibrate 1 2\n", "ready 1\n", "ready 1 2\n", "ready x 1\n",
+                                  "ready 1 1 0\n", "error 1.000 code 700 with 2 complete conversions\n"])
 def test_logic_log_refuses_garbled_lines(tmp_path, text):
+    path = tmp_path / "madra_logic.log"
+    path.write_text("ready 0.5 1\n" + text)
+    with pytest.raises(ValueError):
+        logiclog.read(path)
+
+
+CODE = f"code 3000 700 {DECISIONS} unquantized 700.5\n"
+RESULT = "cal a_a 0.0031 a_b -0.0012 offset_lsb -0.75\n"
+
+
+@pytest.mark.parametrize("text", [
+    "calibrate 10\n" + RESULT + "ready 20 1\n",
+    "ready 20 1\n" + RESULT,
+    "ready 20 1\ncalibrate 30\n" + RESULT + RESULT,
+    CODE,
+    "ready 20 1\nready 2000 0\n" + CODE,
+    "ready 20 1\nready 2000 1\n" + CODE,
+    "ready 20 1\nready 10 0\nready 30 1\n",
+    "ready 20 1\n" + CODE + "start 2999\n",
+])
+def test_logic_log_refuses_a_missing_or_misplaced_line(tmp_path, text):
+    # a result before its calibrate or ready line, a lost ready line, or a time that goes back
     path = tmp_path / "madra_logic.log"
     path.write_text(text)
     with pytest.raises(ValueError):

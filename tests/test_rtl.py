@@ -69,14 +69,14 @@ def test_reset(tmp_path):
     assert figure(text, "failures") == 0, text
 
 
-@pytest.mark.parametrize("group", ["release", "start"])
-def test_reset_release_and_start_at_every_phase(tmp_path, group):
+@pytest.mark.parametrize("group, cases", [("release", 26), ("start", 26), ("ready", 31)])
+def test_reset_release_start_and_ready_at_every_phase(tmp_path, group, cases):
     program = compile_bench(tmp_path, "tb_start", [BENCHES / "tb_start.sv", *MODEL, LOGIC])
     text = run_bench(program, f"+group={group}")
     assert figure(text, "failures") == 0, text
-    assert figure(text, "cases") == 26, text
-    assert len(re.findall(r"^\w+ case \d+ .*: busy on edge \d+ for \d+ edges, 6 codes, +ok$", text,
-                          flags=re.MULTILINE)) == 26, text
+    assert figure(text, "cases") == cases, text
+    assert len(re.findall(r"^\w+ case \d+ .*: busy on edge \d+, calibration on edge \d+ for \d+ edges, 6 codes, +ok$",
+                          text, flags=re.MULTILINE)) == cases, text
 
 
 def generic_netlist(folder):
@@ -90,11 +90,11 @@ def generic_netlist(folder):
     return ports, module["cells"]
 
 
-def test_reset_and_start_enter_through_synchronisers(tmp_path):
+def test_reset_start_and_ready_enter_through_synchronisers(tmp_path):
     # A zero-delay simulation cannot show a recovery violation, so the netlist is checked for
-    # flops that see rst_n or cal_start directly.
+    # flops that see rst_n, cal_start or ready directly.
     ports, cells = generic_netlist(tmp_path)
-    [clock], [reset], [start] = ports["clk"], ports["rst_n"], ports["cal_start"]
+    [clock], [reset], [start], [ready] = ports["clk"], ports["rst_n"], ports["cal_start"], ports["ready"]
     flops = {name: cell for name, cell in cells.items() if cell["type"].startswith(("$_DFF_", "$_DFFE_"))}
     assert len(flops) > 200
     for name, cell in flops.items():
@@ -108,6 +108,10 @@ def test_reset_and_start_enter_through_synchronisers(tmp_path):
     def readers(bit):
         return [(name, pin) for name, cell in cells.items() for pin, bits in cell["connections"].items()
                 if bit in bits and cell["port_directions"][pin] == "input"]
+
+    def flop_output(name):
+        [bit] = flops[name]["connections"]["Q"]
+        return bit
 
     # rst_n clears two flops in each domain and nothing else
     seen = readers(reset)
@@ -124,8 +128,22 @@ def test_reset_and_start_enter_through_synchronisers(tmp_path):
             assert flops[second]["connections"]["R"] == [reset]
             released[rising(flops[name])] = flops[second]["connections"]["Q"][0]
     assert set(released) == {False, True}
+
+    # ready clears two rising-edge flops and nothing else; the first feeds the second, whose output
+    # clears the rising-edge flops that count how long ready has been high
+    seen = readers(ready)
+    assert {pin for _, pin in seen} == {"R"} and len(seen) == 2
+    assert all(rising(flops[name]) for name, _ in seen)
+    [first] = [name for name, _ in seen if readers(flop_output(name)) and
+               all(pin == "D" and (reader, "R") in seen for reader, pin in readers(flop_output(name)))]
+    [second] = [name for name, _ in seen if name != first]
+    ready_seen = flop_output(second)
+    counting = readers(ready_seen)
+    assert counting and {pin for _, pin in counting} == {"R"}
+    assert all(rising(flops[name]) for name, _ in counting)
+
     for name, cell in flops.items():
-        if cell["connections"]["R"] != [reset]:
+        if cell["connections"]["R"] not in ([reset], [ready], [ready_seen]):
             assert cell["connections"]["R"] == [released[rising(cell)]], name
 
     # cal_start passes two rising-edge flops before any logic

@@ -7,13 +7,16 @@ module tb_logic;
   localparam real UNIT = 16777216.0;    // 2^24, fixed point of the logic's results
   localparam int  NO_CODE = -1;
   localparam int  MAX_INPUTS = 64;
+  localparam int  LOAD_EDGES = 6;       // rising edges from a conversion's start to its code
+  localparam int  STEADY_AFTER = 7;     // the rising edge after ready rises, counted 1, that finds it steady
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        cal_start = 1'b0;
   logic [3:0]  avg_log2 = 4'd0;
   real         vin = 0.0;
-  logic        a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
+  logic        pd = 1'b0;
+  logic        a_hi, a_lo, b_hi, b_lo, x_hi, x_lo, ready;
   logic        a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic        b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision;
   logic [9:0]  code;
@@ -24,8 +27,8 @@ module tb_logic;
 
   madra_model model (
       .clk, .vin, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
-      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision,
-      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo);
+      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision, .pd,
+      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo, .ready);
 
   always #(PERIOD / 2.0) clk = ~clk;
 
@@ -125,43 +128,97 @@ module tb_logic;
       add_input(spread[i], NO_CODE);
   endtask
 
+  // Each conversion is kept with its start, the rising edge on which a_vin rises.
+  realtime started [$];
+
   always @(posedge a_vin) begin
     vin = (next_input < input_count) ? inputs[next_input] : 0.0;
     next_input = next_input + 1;
+    if (started.size() > 0 && $realtime - started[started.size() - 1] != 5.0 * PERIOD)
+      fail($sformatf("a conversion at %0t, not five periods after the one before", $time));
+    started.push_back($realtime);
   end
 
   madra_model_reference reference ();
 
+  // READY
+  // The logic's rule restated from times: a code is valid if ready was high from six periods
+  // before its conversion's start to the falling edge before its code.
+  realtime ready_time [$];
+  bit      ready_level [$];
+
+  always @(ready) begin
+    ready_time.push_back($realtime);
+    ready_level.push_back(ready === 1'b1);
+  end
+
+  function automatic bit ready_high_over(input realtime since, input realtime through);
+    bit level;
+    level = 1'b0;
+    foreach (ready_time[i]) begin
+      if (ready_time[i] <= since)
+        level = ready_level[i];
+      else if (ready_time[i] <= through && !ready_level[i])
+        return 1'b0;
+    end
+    return level;
+  endfunction
+
   // CODES
   integer k = 0;
   integer codes_seen = 0;
+  integer conversions_seen = 0;
+  integer unflagged = 0;
+  integer code_of [0:MAX_INPUTS-1];
   integer worst_ideal = 0;              // LSB, distance of a code from the ideal transfer
   integer ideal_tolerance = 1;          // LSB
   bit     last_valid = 1'b0;
 
+  // Checked half a period after the rising edge that would load the code of the oldest conversion
   always @(negedge clk) begin
     if (watching && rst_n && valid === 1'b1) begin
       if (last_valid)
         fail($sformatf("valid high for more than one cycle at %0t", $time));
       if (cal_busy)
         fail($sformatf("a code while calibrating at %0t", $time));
-      check_code();
     end
+    if (watching && rst_n && started.size() > 0 && $realtime > started[0] + (LOAD_EDGES + 0.25) * PERIOD)
+      check_conversion();
+    else if (watching && rst_n && valid === 1'b1)
+      fail($sformatf("valid at %0t with no conversion due", $time));
     last_valid = valid === 1'b1;
   end
 
-  task automatic check_code;
-    integer id, low, high, ideal, expected, got;
-    real    level, value;
+  task automatic check_conversion;
+    integer  id, index;
+    realtime start;
+    bit      flagged;
+    start = started.pop_front();
+    index = conversions_seen;
+    conversions_seen = conversions_seen + 1;
     id = reference.next_normal();
     if (id < 0) begin
-      fail($sformatf("code %0d at %0t without a conversion", codes_seen, $time));
+      fail($sformatf("conversion %0d started at %0t never closed", index, start));
       return;
     end
+    flagged = ready_high_over(start - LOAD_EDGES * PERIOD, start + (LOAD_EDGES - 0.5) * PERIOD);
+    if (valid !== flagged)
+      fail($sformatf("conversion %0d started at %0t: valid %b, expected %b", index, start, valid, flagged));
+    if (valid === 1'b1)
+      check_code(id, index);
+    else
+      unflagged = unflagged + 1;
+    if (index < MAX_INPUTS)
+      code_of[index] = valid === 1'b1 ? code : NO_CODE;
+  endtask
+
+  task automatic check_code(input integer id, input integer index);
+    integer low, high, ideal, expected, got;
+    real    level, value;
     value = model.input_of(id);
-    expected = (codes_seen < input_count) ? known_code[codes_seen] : NO_CODE;
-    if (codes_seen < input_count && value != inputs[codes_seen])
-      fail($sformatf("code %0d belongs to input %f, not %f", codes_seen, value, inputs[codes_seen]));
+    expected = (index < input_count) ? known_code[index] : NO_CODE;
+    if (index < input_count && value != inputs[index])
+      fail($sformatf("conversion %0d belongs to input %f, not %f", index, value, inputs[index]));
 
     level = reference.level(id, ratio_error_a / UNIT, ratio_error_b / UNIT, offset / UNIT);
     low = $floor(level - 1.0e-3);
@@ -236,10 +293,26 @@ module tb_logic;
 
   // SEQUENCE
   // Rising edge 0 is the one that first samples cal_start high; edge numbers come from times,
-  // because cal_busy and a_vin change on the very edges being counted.
-  realtime edge_zero, busy_rise, busy_fall, first_vin;
+  // because cal_busy and a_vin change on the very edges being counted. A calibration leaves IDLE
+  // on edge 2 if ready is steady by then, and a restart clears the reference's records.
+  localparam logic [2:0] IDLE = 3'd0, RUN = 3'd7;
+  realtime edge_zero, busy_rise, busy_fall, first_vin, calibration_edge;
   integer  busy_rises = 0;
+  integer  calibration_starts = 0;
   bit      counting = 1'b0;
+  bit      restart_reference = 1'b0;
+
+  always @(posedge clk) begin : leaving_idle
+    logic [2:0] previous;
+    previous = dut.step;
+    #0.001;
+    if (counting && previous == IDLE && dut.step != IDLE) begin
+      calibration_edge = $realtime - 0.001;
+      calibration_starts = calibration_starts + 1;
+      if (restart_reference)
+        reference.restart();
+    end
+  end
 
   always @(posedge clk)
     if (counting && edge_zero < 0.0 && cal_start === 1'b1)
@@ -260,6 +333,11 @@ module tb_logic;
     return $rtoi((t - edge_zero) / PERIOD + 0.5);
   endfunction
 
+  // The first rising edge that finds ready steady after a rise at t, which lies between edges
+  function automatic integer steady_edge(input realtime t);
+    return $rtoi($ceil((t - edge_zero) / PERIOD)) + STEADY_AFTER - 1;
+  endfunction
+
   // avg_log2 is held for the one period of cal_start only, as the logic allows.
   task automatic begin_calibration(input integer averages);
     k = averages;
@@ -270,7 +348,12 @@ module tb_logic;
     busy_fall = -1.0;
     first_vin = -1.0;
     busy_rises = 0;
+    calibration_starts = 0;
+    calibration_edge = -1.0;
     codes_seen = 0;
+    conversions_seen = 0;
+    unflagged = 0;
+    started.delete();
     counting = 1'b1;
     @(negedge clk);
     cal_start = 1'b1;
@@ -280,11 +363,11 @@ module tb_logic;
     avg_log2 = 4'(averages + 5);
   endtask
 
-  // Calibration length as the logic defines it: busy for 2 + 35 * 2^k rising edges, and the
-  // first normal conversion on edge 3 + 35 * 2^k.
-  task automatic finish_calibration;
+  // Calibration length as the logic defines it: busy from edge 2 to 2 + 35 * 2^k rising edges
+  // after the edge that leaves IDLE, and the first normal conversion on the edge before that.
+  task automatic finish_calibration(input integer leaving);
     integer limit;
-    limit = 40 + 35 * 2 ** k;
+    limit = 40 + leaving + 35 * 2 ** k;
     while (!(busy_fall > busy_rise && busy_rise > 0.0) && limit > 0) begin
       @(negedge clk);
       limit = limit - 1;
@@ -296,35 +379,60 @@ module tb_logic;
     #1;
     if (edge_number(busy_rise) != 2)
       fail($sformatf("cal_busy rose on edge %0d, not 2", edge_number(busy_rise)));
-    if (edge_number(busy_fall) - edge_number(busy_rise) != 2 + 35 * 2 ** k)
-      fail($sformatf("cal_busy high for %0d rising edges, not %0d",
-                     edge_number(busy_fall) - edge_number(busy_rise), 2 + 35 * 2 ** k));
-    $display("%s: k %0d, busy from edge %0d for %0d edges", case_name, k, edge_number(busy_rise),
-             edge_number(busy_fall) - edge_number(busy_rise));
+    if (calibration_edge < 0.0 || edge_number(calibration_edge) != leaving)
+      fail($sformatf("the calibration left IDLE on edge %0d, not %0d", edge_number(calibration_edge), leaving));
+    if (edge_number(busy_fall) - leaving != 2 + 35 * 2 ** k)
+      fail($sformatf("cal_busy fell %0d rising edges after the calibration left IDLE, not %0d",
+                     edge_number(busy_fall) - leaving, 2 + 35 * 2 ** k));
+    $display("%s: k %0d, busy from edge %0d, calibration from edge %0d for %0d edges", case_name, k,
+             edge_number(busy_rise), edge_number(calibration_edge), edge_number(busy_fall) - leaving);
     check_calibration();
   endtask
 
   task automatic finish_codes;
     integer limit;
     limit = 20 + 5 * input_count;
-    while (codes_seen < input_count && limit > 0) begin
+    while (conversions_seen < input_count && limit > 0) begin
       @(negedge clk);
       limit = limit - 1;
     end
-    if (codes_seen < input_count)
-      fail($sformatf("%0d of %0d codes", codes_seen, input_count));
-    if (first_vin < 0.0 || edge_number(first_vin) != 3 + 35 * 2 ** k)
-      fail($sformatf("first conversion on edge %0d, not %0d", edge_number(first_vin), 3 + 35 * 2 ** k));
+    if (conversions_seen < input_count)
+      fail($sformatf("%0d of %0d conversions", conversions_seen, input_count));
+    if (first_vin < 0.0 || edge_number(first_vin) != edge_number(calibration_edge) + 1 + 35 * 2 ** k)
+      fail($sformatf("first conversion on edge %0d, not %0d", edge_number(first_vin),
+                     edge_number(calibration_edge) + 1 + 35 * 2 ** k));
     if (busy_rises != 1)
       fail($sformatf("cal_busy rose %0d times", busy_rises));
-    $display("%s: %0d codes against the reference, worst %0d LSB from the ideal code, margin %0d LSB", case_name,
-             codes_seen, worst_ideal, ideal_tolerance - (worst_ideal < 0 ? -worst_ideal : worst_ideal));
+    $display("%s: %0d codes against the reference, %0d conversions unflagged, worst %0d LSB from the ideal code, margin %0d LSB",
+             case_name, codes_seen, unflagged, worst_ideal,
+             ideal_tolerance - (worst_ideal < 0 ? -worst_ideal : worst_ideal));
   endtask
+
+  // TERMS HELD
+  logic signed [31:0] saved_offset, saved_a, saved_b;
+  integer saved_code [0:MAX_INPUTS-1];
+  bit     holding = 1'b0;
+
+  task automatic save_terms;
+    saved_offset = offset;
+    saved_a = ratio_error_a;
+    saved_b = ratio_error_b;
+  endtask
+
+  function automatic bit terms_kept;
+    return offset === saved_offset && ratio_error_a === saved_a && ratio_error_b === saved_b;
+  endfunction
+
+  always @(negedge clk)
+    if (holding && (!terms_kept() || cal_busy !== 1'b0 || dut.step != RUN))
+      fail($sformatf("calibration terms or state moved at %0t", $time));
 
   // CASES
   task automatic reset_logic;
     #(PERIOD / 4.0);
     rst_n = 1'b0;
+    started.delete();
+    reference.restart();
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
@@ -365,7 +473,7 @@ module tb_logic;
       add_input(-1.6, 0);
       reset_logic();
       begin_calibration(0);
-      finish_calibration();
+      finish_calibration(2);
       if (offset !== 0 || ratio_error_a !== 0 || ratio_error_b !== 0)
         fail("an ideal model calibrates to nonzero results");
       ideal_tolerance = 0;
@@ -386,7 +494,7 @@ module tb_logic;
       add_spread();
       reset_logic();
       begin_calibration(0);
-      finish_calibration();
+      finish_calibration(2);
       finish_codes();
 
     end else if (case_name == "averaging_1" || case_name == "averaging_2" || case_name == "averaging_3") begin
@@ -398,7 +506,7 @@ module tb_logic;
       add_spread();
       reset_logic();
       begin_calibration(case_name == "averaging_1" ? 1 : (case_name == "averaging_2" ? 2 : 3));
-      finish_calibration();
+      finish_calibration(2);
       finish_codes();
 
     end else if (case_name == "offset_negative" || case_name == "offset_positive") begin
@@ -418,7 +526,7 @@ module tb_logic;
       add_input(-0.4, NO_CODE);
       reset_logic();
       begin_calibration(0);
-      finish_calibration();
+      finish_calibration(2);
       finish_codes();
 
     end else if (case_name == "reset_in_calibration") begin
@@ -435,12 +543,12 @@ module tb_logic;
       if (valid || cal_busy)
         fail("busy or valid after the reset");
       begin_calibration(1);
-      finish_calibration();
+      finish_calibration(2);
       finish_codes();
 
     end else if (case_name == "start_while_busy") begin
-      // The logic leaves IDLE only on cal_start, and only reset brings it back, so a start
-      // while calibrating or converting changes nothing.
+      // A start is taken from idle only, and only reset brings the logic back to idle once it
+      // has calibrated, so a start while calibrating or converting changes nothing.
       nominal_errors();
       set_model(0.032);
       add_spread();
@@ -455,7 +563,7 @@ module tb_logic;
       cal_start = 1'b1;
       repeat (3) @(negedge clk);
       cal_start = 1'b0;
-      finish_calibration();
+      finish_calibration(2);
       repeat (12) @(negedge clk);
       cal_start = 1'b1;
       @(negedge clk);
@@ -463,6 +571,80 @@ module tb_logic;
       finish_codes();
       if (cal_busy || dut.average_log2 != 1)
         fail("a start after calibration was taken");
+
+    end else if (case_name == "ready_late") begin
+      // A run with ready up, then cal_start with the generator powered down: the calibration
+      // waits for ready and gives the same terms and codes.
+      nominal_errors();
+      set_model(0.032);
+      add_spread();
+      reset_logic();
+      begin_calibration(1);
+      finish_calibration(2);
+      finish_codes();
+      save_terms();
+      for (int i = 0; i < input_count; i++)
+        saved_code[i] = code_of[i];
+
+      pd = 1'b1;
+      reset_logic();
+      begin_calibration(1);
+      repeat (12) @(negedge clk);
+      if (!cal_busy || calibration_starts != 0 || a_cal_off)
+        fail("the calibration did not wait for ready");
+      #(0.3 * PERIOD) pd = 1'b0;
+      @(posedge ready);
+      finish_calibration(steady_edge($realtime));
+      finish_codes();
+      if (!terms_kept())
+        fail("the terms differ from those of the run with ready up");
+      for (int i = 0; i < input_count; i++)
+        if (code_of[i] != saved_code[i])
+          fail($sformatf("conversion %0d code %0d, %0d with ready up", i, code_of[i], saved_code[i]));
+
+    end else if (case_name == "pd_in_conversion") begin
+      // pd 2.3 periods into conversion 2 for 7.5 periods: conversions 2 to 6 give no code, and
+      // conversion 7 and later convert with the same terms
+      nominal_errors();
+      set_model(0.032);
+      add_spread();
+      reset_logic();
+      begin_calibration(0);
+      finish_calibration(2);
+      save_terms();
+      holding = 1'b1;
+      wait (next_input == 3);
+      #(2.3 * PERIOD) pd = 1'b1;
+      #(7.5 * PERIOD) pd = 1'b0;
+      finish_codes();
+      holding = 1'b0;
+      if (unflagged != 5)
+        fail($sformatf("%0d conversions unflagged, not 5", unflagged));
+      if (calibration_starts != 1)
+        fail("the logic calibrated again");
+
+    end else if (case_name == "pd_in_calibration") begin
+      // pd from 0.3 of a period after rising edge 35, in stage B's offset step of a k = 1
+      // calibration, to the falling edge after edge 38: the calibration is abandoned on edge 36
+      // and starts again once ready is steady
+      nominal_errors();
+      set_model(0.032);
+      add_spread();
+      restart_reference = 1'b1;
+      reset_logic();
+      begin_calibration(1);
+      wait (edge_zero > 0.0);
+      #(edge_zero + 35.3 * PERIOD - $realtime) pd = 1'b1;
+      repeat (2) @(negedge clk);
+      if (dut.step != IDLE || !cal_busy)
+        fail("the calibration was not abandoned on edge 36");
+      #(2.0 * PERIOD) pd = 1'b0;
+      @(posedge ready);
+      finish_calibration(steady_edge($realtime));
+      finish_codes();
+      restart_reference = 1'b0;
+      if (calibration_starts != 2)
+        fail($sformatf("the calibration started %0d times, not twice", calibration_starts));
 
     end else
       fail("unknown case");
@@ -474,6 +656,7 @@ module tb_logic;
     watching = 1'b0;
     #(PERIOD / 4.0) rst_n = 1'b0;
     #1 watching = 1'b1;
+    wait (ready === 1'b1);
     run_case();
     $display("failures = %0d", failures + reference.problems);
     $finish;

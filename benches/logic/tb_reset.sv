@@ -10,6 +10,7 @@ module tb_reset;
   logic        cal_start = 1'bx;
   logic [3:0]  avg_log2 = 4'bxxxx;
   logic        a_hi = 1'bx, a_lo = 1'bx, b_hi = 1'bx, b_lo = 1'bx, x_hi = 1'bx, x_lo = 1'bx;
+  logic        ready = 1'bx;
   logic        a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic        b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision;
   logic [9:0]  code;
@@ -78,6 +79,7 @@ module tb_reset;
 
     // release, calibrate and convert
     {cal_start, avg_log2} = 5'b0_0000;
+    ready = 1'b0;
     driving = 1'b1;
     @(negedge clk);
     rst_n = 1'b1;
@@ -85,7 +87,15 @@ module tb_reset;
     cal_start = 1'b1;
     @(negedge clk);
     cal_start = 1'b0;
-    repeat (38 + 5 * 8) @(negedge clk);
+    repeat (3) @(negedge clk);
+    ready = 1'b1;
+    repeat (7 + 38 + 5 * 8) @(negedge clk);
+
+    // ready lost in a conversion and back
+    ready = 1'b0;
+    repeat (4) @(negedge clk);
+    ready = 1'b1;
+    repeat (7 + 5 * 3) @(negedge clk);
 
     // reset in the middle of a conversion, then run again
     #100 rst_n = 1'b0;

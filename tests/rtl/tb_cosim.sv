@@ -12,6 +12,8 @@ module tb_cosim;
   real    release_at = 100.0;
   real    start_at = 100.0;
   real    stop_at = 40000.0;
+  real    ready_low_at = -1.0;      // ready low from here to ready_high_at, when given
+  real    ready_high_at = -1.0;
   integer k = 0;
   string  inputs_path;
   real    step_time [0:MAX_STEPS-1];
@@ -23,19 +25,21 @@ module tb_cosim;
   logic       cal_start = 1'b0;
   logic [3:0] avg_log2 = 4'd0;
   real        vin = 0.0;
+  logic       ready = 1'b1;            // held high, as the bench deck holds it
+  logic       model_ready;
   logic       a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
   logic       a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic       b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision, valid, cal_busy;
 
   madra_cosim wrapper (
-      .digital_in({clk, rst_n, cal_start, avg_log2, a_hi, a_lo, b_hi, b_lo, x_hi, x_lo}),
+      .digital_in({clk, rst_n, cal_start, avg_log2, a_hi, a_lo, b_hi, b_lo, x_hi, x_lo, ready}),
       .digital_out({a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val, b_cal_off, b_cal_err,
                     b_force_en, b_force_val, final_decision, valid, cal_busy}));
 
   madra_model model (
       .clk, .vin, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
-      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision,
-      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo);
+      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision, .pd(1'b0),
+      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo, .ready(model_ready));
 
   // SETTINGS
   // Every model parameter starts ideal and may be set by a plusarg of its own name.
@@ -53,6 +57,8 @@ module tb_cosim;
     void'($value$plusargs("release=%f", release_at));
     void'($value$plusargs("start=%f", start_at));
     void'($value$plusargs("stop=%f", stop_at));
+    void'($value$plusargs("ready_low=%f", ready_low_at));
+    void'($value$plusargs("ready_high=%f", ready_high_at));
     void'($value$plusargs("k=%d", k));
     foreach (model_names[i]) begin
       value = model_values[i];
@@ -96,6 +102,14 @@ module tb_cosim;
     #(start_at - $realtime) cal_start = 1'b1;
   end
 
+  initial begin
+    #0.002;
+    if (ready_low_at > 0.0) begin
+      #(ready_low_at - $realtime) ready = 1'b0;
+      #(ready_high_at - $realtime) ready = 1'b1;
+    end
+  end
+
   // INPUT
   initial begin
     #0.002;
@@ -107,13 +121,14 @@ module tb_cosim;
   end
 
   // RECORDS
-  // Each normal conversion's end of sampling, and the stretch over which stage B amplifies its
-  // r10 up to the extra strobe, taken from the model's own steps.
+  // Each normal conversion's end of sampling, the stretch over which stage B amplifies its r10 up
+  // to the extra strobe, and its decisions, taken from the model's own steps.
   integer  normals = 0;
   integer  normal_id [0:MAX_CONVERSIONS-1];
   realtime sampled_at [0:MAX_CONVERSIONS-1];
   realtime r10_from [0:MAX_CONVERSIONS-1];
   realtime r10_until [0:MAX_CONVERSIONS-1];
+  string   decisions [0:MAX_CONVERSIONS-1];
 
   always @(model.conversions) begin
     if (model.conversions > MAX_CONVERSIONS)
@@ -131,14 +146,22 @@ module tb_cosim;
     if (model.b_out_index == 11 && model.holds(model.b_out_id))
       r10_from[model.b_out_id] = $realtime;
 
-  always @(model.closed) r10_until[model.closed_id] = $realtime;
+  always @(model.closed) begin
+    r10_until[model.closed_id] = $realtime;
+    for (int n = 0; n < normals; n++)
+      if (normal_id[n] == model.closed_id) begin
+        decisions[n] = "";
+        for (int j = 1; j <= 11; j++)
+          decisions[n] = {decisions[n], $sformatf(" %0d", model.decision_of(model.closed_id, j))};
+      end
+  end
 
   initial begin
     #0.002;
     #(stop_at - $realtime);
     for (int n = 0; n < normals; n++)
-      $display("conversion %0d sampled %.3f r10 %.3f %.3f", n, sampled_at[normal_id[n]], r10_from[normal_id[n]],
-               r10_until[normal_id[n]]);
+      $display("conversion %0d sampled %.3f r10 %.3f %.3f decisions%s", n, sampled_at[normal_id[n]],
+               r10_from[normal_id[n]], r10_until[normal_id[n]], decisions[n]);
     $display("conversions = %0d", normals);
     $finish;
   end

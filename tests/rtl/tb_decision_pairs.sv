@@ -15,6 +15,7 @@ module tb_decision_pairs;
   logic        cal_start = 1'b0;
   logic [3:0]  avg_log2 = 4'd0;
   logic        a_hi = 1'b0, a_lo = 1'b1, b_hi = 1'b0, b_lo = 1'b1, x_hi = 1'b0, x_lo = 1'b1;
+  logic        ready = 1'b1;
   logic        a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic        b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision;
   logic [9:0]  code;

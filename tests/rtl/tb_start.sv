@@ -1,4 +1,4 @@
-// Reset release and calibration start at every phase of the clock, around the converter model.
+// Reset release, calibration start and ready at every phase of the clock, around the converter model.
 `timescale 1ns/1ps
 
 module tb_start;
@@ -14,6 +14,8 @@ module tb_start;
   logic        cal_start = 1'b0;
   logic [3:0]  avg_log2 = 4'd0;
   real         vin = 0.0;
+  logic        ready = 1'b1;
+  logic        model_ready;
   logic        a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
   logic        a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
   logic        b_cal_off, b_cal_err, b_force_en, b_force_val, final_decision;
@@ -25,8 +27,8 @@ module tb_start;
 
   madra_model model (
       .clk, .vin, .a_vin, .a_cal_off, .a_cal_err, .a_force_en, .a_force_val,
-      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision,
-      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo);
+      .b_cal_off, .b_cal_err, .b_force_en, .b_force_val, .final_decision, .pd(1'b0),
+      .a_hi, .a_lo, .b_hi, .b_lo, .x_hi, .x_lo, .ready(model_ready));
 
   madra_model_reference reference ();
 
@@ -53,9 +55,9 @@ module tb_start;
               ratio_error_b}) === 1'bx;
   endfunction
 
-  function automatic bit outputs_zero;
+  function automatic bit outputs_zero(input bit busy_allowed);
     return {a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val, b_cal_off, b_cal_err, b_force_en,
-            b_force_val, final_decision, code, valid, cal_busy, offset, ratio_error_a,
+            b_force_val, final_decision, code, valid, cal_busy && !busy_allowed, offset, ratio_error_a,
             ratio_error_b} === '0;
   endfunction
 
@@ -81,7 +83,8 @@ module tb_start;
   // STATE INVARIANTS
   // A state that is part reset and part running shows as a step out of IDLE without cal_busy
   // or the requested average count, as counts past their step's end, or as a falling-edge
-  // domain still in reset behind the rising-edge one.
+  // domain still in reset behind the rising-edge one. cal_busy in IDLE means a calibration that
+  // waits for ready.
   localparam logic [2:0] IDLE = 3'd0, RUN = 3'd7;
   integer k = 0;
   bit     watching = 1'b0;
@@ -93,7 +96,8 @@ module tb_start;
         fail($sformatf("unknown output at %0t", $realtime));
       if (dut.rise_reset_sync == 2'b10 || dut.fall_reset_sync == 2'b10)
         fail($sformatf("reset synchroniser out of order at %0t", $realtime));
-      if (clk && dut.step == IDLE && (cal_busy || dut.rep != 0 || dut.cycle != 0 || !outputs_zero()))
+      if (clk && dut.step == IDLE && (cal_busy && dut.ready_steady || dut.rep != 0 || dut.cycle != 0
+                                      || !outputs_zero(1'b1)))
         fail($sformatf("idle logic not cleared at %0t", $realtime));
       if (clk && dut.step != IDLE && dut.step != RUN && (!cal_busy || dut.average_log2 != k))
         fail($sformatf("step %0d with cal_busy %b and %0d averages at %0t", dut.step, cal_busy,
@@ -177,10 +181,21 @@ module tb_start;
 
   // ONE CASE
   // rst_n rises at release_at and cal_start at start_at; a start before the release is held high
-  // through it. Releases and starts that land exactly on a rising edge may be taken by that
-  // edge or the next, so either count is accepted there.
-  realtime busy_rise, busy_fall, first_vin;
+  // through it. ready is low from the reset to ready_at, or high throughout when ready_at is
+  // negative. Releases, starts and ready rises that land exactly on a rising edge may be taken by
+  // that edge or the next, so either count is accepted there.
+  localparam int STEADY_AFTER = 7;        // the rising edge after ready rises, counted 1, that finds it steady
+
+  realtime busy_rise, busy_fall, first_vin, leave_time;
   integer  busy_rises = 0;
+
+  always @(posedge clk) begin : leaving_idle
+    logic [2:0] previous;
+    previous = dut.step;
+    #0.001;
+    if (watching && previous == IDLE && dut.step != IDLE)
+      leave_time = $realtime - 0.001;
+  end
 
   always @(posedge cal_busy) begin
     busy_rise = $realtime;
@@ -196,20 +211,22 @@ module tb_start;
       first_vin = $realtime - 1.0;
   end
 
-  task automatic run_case(input real release_at, input real start_at, input integer averages);
-    real    earliest_sample, latest_sample, earliest_busy, latest_busy, limit;
+  task automatic run_case(input real release_at, input real start_at, input real ready_at, input integer averages);
+    real    earliest_sample, latest_sample, earliest_busy, latest_busy, earliest_leave, latest_leave, limit;
     integer busy_edges;
 
-    label = $sformatf("%s case %0d k %0d release %.3f start %.3f", group, cases, averages,
-                      phase(release_at), phase(start_at));
+    label = $sformatf("%s case %0d k %0d release %.3f start %.3f ready %.3f", group, cases, averages,
+                      phase(release_at), phase(start_at), ready_at < 0.0 ? -1.0 : phase(ready_at));
     case_failures = 0;
     k = averages;
 
     // asynchronous reset, a quarter period after an edge plus the case number in ps
     #(rise_after($realtime) + PERIOD / 4.0 + 0.001 * cases - $realtime);
     rst_n = 1'b0;
+    if (ready_at >= 0.0)
+      ready = 1'b0;
     #0.001;
-    if (!outputs_zero() || dut.step != IDLE || dut.start_sync != 0)
+    if (!outputs_zero(1'b0) || dut.step != IDLE || dut.start_sync != 0)
       fail("outputs not cleared as reset asserts");
     cal_start = 1'b0;
     repeat (3) @(posedge clk);
@@ -220,10 +237,15 @@ module tb_start;
     busy_fall = -1.0;
     busy_rises = 0;
     first_vin = -1.0;
+    leave_time = -1.0;
     avg_log2 = averages;
 
-    if (start_at < $realtime || release_at < $realtime)
+    if (start_at < $realtime || release_at < $realtime || ready_at >= 0.0 && ready_at < $realtime)
       fail("case begins in the past");
+    if (ready_at >= 0.0)
+      fork
+        #(ready_at - $realtime) ready = 1'b1;
+      join_none
     if (start_at < release_at) begin
       #(start_at - $realtime) cal_start = 1'b1;
       #(release_at - $realtime) rst_n = 1'b1;
@@ -241,6 +263,14 @@ module tb_start;
     end
     earliest_busy = earliest_sample + 2.0 * PERIOD;
     latest_busy = latest_sample + 2.0 * PERIOD;
+    earliest_leave = earliest_busy;
+    latest_leave = latest_busy;
+    if (ready_at >= 0.0) begin
+      earliest_leave = (on_rise(ready_at) ? ready_at : rise_after(ready_at)) + (STEADY_AFTER - 1) * PERIOD;
+      latest_leave = rise_after(ready_at) + (STEADY_AFTER - 1) * PERIOD;
+      earliest_leave = earliest_leave > earliest_busy ? earliest_leave : earliest_busy;
+      latest_leave = latest_leave > latest_busy ? latest_leave : latest_busy;
+    end
 
     // avg_log2 counts from the edge that samples cal_start, so it changes soon after
     #(latest_sample + PERIOD / 4.0 - $realtime);
@@ -248,7 +278,7 @@ module tb_start;
     avg_log2 = 4'(averages + 5);
 
     // calibration length
-    limit = latest_busy + PERIOD * (8 + 35 * 2 ** k);
+    limit = latest_leave + PERIOD * (8 + 35 * 2 ** k);
     while (!(busy_rise > 0.0 && busy_fall > busy_rise) && $realtime < limit)
       @(negedge clk);
     if (busy_rise < 0.0)
@@ -256,12 +286,18 @@ module tb_start;
     else if (busy_rise < earliest_busy - 1.0 || busy_rise > latest_busy + 1.0)
       fail($sformatf("cal_busy rose on edge %0d, expected %0d to %0d", edge_number(busy_rise),
                      edge_number(earliest_busy), edge_number(latest_busy)));
+    if (leave_time < 0.0)
+      fail("the calibration never left IDLE");
+    else if (leave_time < earliest_leave - 1.0 || leave_time > latest_leave + 1.0)
+      fail($sformatf("the calibration left IDLE on edge %0d, expected %0d to %0d", edge_number(leave_time),
+                     edge_number(earliest_leave), edge_number(latest_leave)));
     if (busy_fall < busy_rise)
       fail("cal_busy never fell");
     else begin
-      busy_edges = edge_number(busy_fall) - edge_number(busy_rise);
+      busy_edges = edge_number(busy_fall) - edge_number(leave_time);
       if (busy_edges != 2 + 35 * 2 ** k)
-        fail($sformatf("cal_busy high for %0d rising edges, expected %0d", busy_edges, 2 + 35 * 2 ** k));
+        fail($sformatf("cal_busy high for %0d rising edges after leaving IDLE, expected %0d", busy_edges,
+                       2 + 35 * 2 ** k));
       check_calibration();
     end
 
@@ -273,11 +309,12 @@ module tb_start;
       fail($sformatf("%0d of %0d codes", codes_seen, INPUTS));
     if (busy_rises != 1)
       fail($sformatf("cal_busy rose %0d times", busy_rises));
-    if (first_vin < 0.0 || busy_rise > 0.0 && edge_number(first_vin) - edge_number(busy_rise) != 1 + 35 * 2 ** k)
+    if (first_vin < 0.0 || leave_time > 0.0 && edge_number(first_vin) - edge_number(leave_time) != 1 + 35 * 2 ** k)
       fail($sformatf("first conversion on edge %0d", edge_number(first_vin)));
 
-    $display("%s: busy on edge %0d for %0d edges, %0d codes, %s", label, edge_number(busy_rise),
-             edge_number(busy_fall) - edge_number(busy_rise), codes_seen, case_failures ? "FAIL" : "ok");
+    $display("%s: busy on edge %0d, calibration on edge %0d for %0d edges, %0d codes, %s", label,
+             edge_number(busy_rise), edge_number(leave_time), edge_number(busy_fall) - edge_number(leave_time),
+             codes_seen, case_failures ? "FAIL" : "ok");
     cases = cases + 1;
   endtask
 
@@ -313,28 +350,48 @@ module tb_start;
       // rst_n released around both edges and at sixteen phases, cal_start high through it
       for (int n = 0; n < 5; n++) begin
         base = rise_after($realtime) + 4.0 * PERIOD;
-        run_case(base + near[n], base - PERIOD / 3.0, n % 4);
+        run_case(base + near[n], base - PERIOD / 3.0, -1.0, n % 4);
         base = rise_after($realtime) + 4.0 * PERIOD + PERIOD / 2.0;
-        run_case(base + near[n], base - PERIOD / 3.0, (n + 1) % 4);
+        run_case(base + near[n], base - PERIOD / 3.0, -1.0, (n + 1) % 4);
       end
       for (int n = 0; n < 16; n++) begin
         base = rise_after($realtime) + 4.0 * PERIOD;
-        run_case(base + n * PERIOD / 16.0 + 0.0125, base - PERIOD / 3.0, n % 4);
+        run_case(base + n * PERIOD / 16.0 + 0.0125, base - PERIOD / 3.0, -1.0, n % 4);
       end
     end else if (group == "start") begin
       // cal_start raised around both edges and at sixteen phases, from the release on
       for (int n = 0; n < 5; n++) begin
         base = rise_after($realtime) + 4.0 * PERIOD + PERIOD / 4.0;
         sample = rise_after(base) + 2.0 * PERIOD;
-        run_case(base, sample + near[n], n % 4);
+        run_case(base, sample + near[n], -1.0, n % 4);
         base = rise_after($realtime) + 4.0 * PERIOD + PERIOD / 4.0;
         sample = rise_after(base) + 2.0 * PERIOD;
-        run_case(base, sample - PERIOD / 2.0 + near[n], (n + 2) % 4);
+        run_case(base, sample - PERIOD / 2.0 + near[n], -1.0, (n + 2) % 4);
       end
       for (int n = 0; n < 16; n++) begin
         base = rise_after($realtime) + 4.0 * PERIOD + PERIOD / 4.0;
         sample = rise_after(base) + 2.0 * PERIOD;
-        run_case(base, base + 0.001 + n * (sample + PERIOD - base) / 16.0, (n + 3) % 4);
+        run_case(base, base + 0.001 + n * (sample + PERIOD - base) / 16.0, -1.0, (n + 3) % 4);
+      end
+    end else if (group == "ready") begin
+      // cal_start taken on edge sample, and ready raised around the rising and falling edges four
+      // periods later, around the last rising edge from which it is steady by the busy edge, and at
+      // sixteen phases
+      for (int n = 0; n < 5; n++) begin
+        base = rise_after($realtime) + 6.0 * PERIOD + PERIOD / 4.0;
+        sample = rise_after(base) + 2.0 * PERIOD;
+        run_case(base, base + PERIOD / 2.0, sample + 4.0 * PERIOD + near[n], n % 4);
+        base = rise_after($realtime) + 6.0 * PERIOD + PERIOD / 4.0;
+        sample = rise_after(base) + 2.0 * PERIOD;
+        run_case(base, base + PERIOD / 2.0, sample + 4.5 * PERIOD + near[n], (n + 1) % 4);
+        base = rise_after($realtime) + 6.0 * PERIOD + PERIOD / 4.0;
+        sample = rise_after(base) + 2.0 * PERIOD;
+        run_case(base, base + PERIOD / 2.0, sample - 4.0 * PERIOD + near[n], (n + 2) % 4);
+      end
+      for (int n = 0; n < 16; n++) begin
+        base = rise_after($realtime) + 6.0 * PERIOD + PERIOD / 4.0;
+        sample = rise_after(base) + 2.0 * PERIOD;
+        run_case(base, base + PERIOD / 2.0, sample + 0.0125 + n * PERIOD / 16.0, (n + 3) % 4);
       end
     end else
       fail($sformatf("unknown group %s", group));
