@@ -142,6 +142,12 @@ def test_reset_start_and_ready_enter_through_synchronisers(tmp_path):
     assert counting and {pin for _, pin in counting} == {"R"}
     assert all(rising(flops[name]) for name, _ in counting)
 
+    # the count reaches the rest of the logic through one falling-edge flop only
+    counted = {name for name, _ in counting}
+    beyond = {(reader, pin) for name in counted for reader, pin in readers(flop_output(name)) if reader not in counted}
+    [(steady, pin)] = beyond
+    assert pin == "D" and not rising(flops[steady]) and flops[steady]["connections"]["R"] == [released[False]]
+
     for name, cell in flops.items():
         if cell["connections"]["R"] not in ([reset], [ready], [ready_seen]):
             assert cell["connections"]["R"] == [released[rising(cell)]], name
