@@ -55,15 +55,18 @@ Xfinal final vdd logic_pin t1={fall0+2*period} t2={fall0+3*period}
 * CONVERTER
 .include "$ROOT/design/madra_stage.spice"
 .include "$ROOT/design/madra_adc.spice"
-* The decision inputs of the logic each load a kit inverter, as a real logic input would.
+* The decision inputs of the logic and ready each load a kit inverter, as a real logic input would.
+* ready also carries 20 fF of wire.
 Xadc vinp vinn clk vrefp vrefn vcm a_vin a_calo a_cale a_fen a_fval b_calo b_cale b_fen b_fval final
-+ a_hi a_lo b_hi b_lo x_hi x_lo vdd 0 madra_adc
++ a_hi a_lo b_hi b_lo x_hi x_lo 0 ready vdd 0 madra_adc
 Xl_ahi a_hi 0 0 vdd vdd l_ahi sky130_fd_sc_hd__inv_1
 Xl_alo a_lo 0 0 vdd vdd l_alo sky130_fd_sc_hd__inv_1
 Xl_bhi b_hi 0 0 vdd vdd l_bhi sky130_fd_sc_hd__inv_1
 Xl_blo b_lo 0 0 vdd vdd l_blo sky130_fd_sc_hd__inv_1
 Xl_xhi x_hi 0 0 vdd vdd l_xhi sky130_fd_sc_hd__inv_1
 Xl_xlo x_lo 0 0 vdd vdd l_xlo sky130_fd_sc_hd__inv_1
+Xl_ready ready 0 0 vdd vdd l_ready sky130_fd_sc_hd__inv_1
+Cl_ready ready 0 20f
 
 .control
 set num_threads=1

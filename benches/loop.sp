@@ -38,8 +38,11 @@ Xsmp smp smpb vdd 0 static_drive level={sampling}
 Xamp amp ampb vdd 0 static_drive level={1-sampling}
 Xdp dp dpb vdd 0 static_drive level={dp_on}
 Xdz dz dzb vdd 0 static_drive level={dz_on}
-* Each case has its own generator, which also biases its next stage.
-Xbias ibias ibias_next vdd 0 madra_bias
+* Each case has its own generator, which also biases its next stage. Its ready drives a kit inverter
+* and 20 fF of wire, as the logic's input.
+Xbias ibias ibias_next 0 ready vdd 0 madra_bias
+Xready ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
+Cready ready 0 20f
 Xdut inp inn outp outn fbp fbn vrefp vrefn vcm ibias rst rstb smp smpb 0 vdd 0 vdd dz dzb
 + amp ampb dp dpb 0 vdd vdd 0 madra_mdac
 

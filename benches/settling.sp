@@ -49,8 +49,11 @@ Xamp amp ampb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l1
 Xdp dp dpb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l1={dp0} l3={dp1}
 Xdn dn dnb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l1={dn0} l3={dn1}
 Xdz dz dzb vdd 0 phase_drive t1={half+gap} t2={2*half-gap} t3={3*half+gap} l1={dz0} l3={dz1}
-* Both stages take their bias from one generator, as in the converter.
-Xbias ibias ibias_next vdd 0 madra_bias
+* Both stages take their bias from one generator, as in the converter. Its ready drives a kit
+* inverter and 20 fF of wire, as the logic's input.
+Xbias ibias ibias_next 0 ready vdd 0 madra_bias
+Xready ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
+Cready ready 0 20f
 Xdut inp inn outp outn outp outn vrefp vrefn vcm ibias rst rstb smp smpb 0 vdd 0 vdd dz dzb
 + amp ampb dp dpb dn dnb vdd 0 madra_mdac
 

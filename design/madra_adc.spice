@@ -1,9 +1,9 @@
 .subckt madra_adc vinp vinn clk vrefp vrefn vcm a_vin a_calo a_cale a_fen a_fval
-+ b_calo b_cale b_fen b_fval final a_hi a_lo b_hi b_lo x_hi x_lo vdd vss
++ b_calo b_cale b_fen b_fval final a_hi a_lo b_hi b_lo x_hi x_lo pd ready vdd vss
 
 * REFERENCES AND BIAS
 Xladder vrefp vrefn th_hi th_lo vss madra_ladder
-Xbias ib_a ib_b vdd vss madra_bias
+Xbias ib_a ib_b pd_d ready vdd vss madra_bias
 
 * CLOCKS
 Xclockgen clk final_d p1 p1b p1e p1eb p2 p2b p2e p2eb stra strb strn strx selb selbb vdd vss
@@ -21,6 +21,7 @@ Xd_bcale b_cale vss vss vdd vdd b_cale_d sky130_fd_sc_hd__buf_1
 Xd_bfen b_fen vss vss vdd vdd b_fen_d sky130_fd_sc_hd__buf_1
 Xd_bfval b_fval vss vss vdd vdd b_fval_d sky130_fd_sc_hd__buf_1
 Xd_final final vss vss vdd vdd final_d sky130_fd_sc_hd__buf_1
+Xd_pd pd vss vss vdd vdd pd_d sky130_fd_sc_hd__buf_1
 
 * STAGE A
 * Samples vin or stage B's output in phase 1 and amplifies in phase 2; its comparators

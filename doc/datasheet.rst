@@ -178,6 +178,12 @@ Pins of madra_adc
    * - x_hi, x_lo
      - out (logic)
      - latched final decision d11
+   * - pd
+     - in (logic)
+     - power-down, high stops the bias generator and every op-amp current
+   * - ready
+     - out (logic)
+     - high once the bias currents have settled after power-up or power-down, low while pd is high
    * - vdd, vss
      - supply
      - 1.8 V (1.71 to 1.89 V)

@@ -549,3 +549,101 @@ conversion, against 0.066 mW for the synthesised netlist on the same activity. T
 routed netlist adds 46 clock buffers, 20 clock inverters, 350 repair buffers and the
 wires' capacitance (the flow's final report of the CI run of commit 8d33bcf); the
 power estimate prints only its total, so the share of each was not seen.
+
+Bias current still rising after the start-up sense falls
+--------------------------------------------------------
+
+``ready`` was first meant to follow the start-up sense node of madra_bias. We ran the
+generator as it stood on the start-up bench's 10 us ramp at six corners, with the
+supply, the sense node and output A saved (scratch copies of the start-up deck). The
+sense node falls once the core passes about 1 uA, but the output current then keeps
+rising with vdd, by about 18 % per volt, until the ramp ends. At ff_hot it was 87 %
+of its final value at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vdd when sense falls
+     - vdd when the current is within 5 % of final
+   * - tt
+     - 1.21 V
+     - 1.53 V
+   * - ss_cold
+     - 1.45 V
+     - 1.52 V
+   * - ss_hot
+     - 1.15 V
+     - 1.43 V
+   * - ff_hot
+     - 1.03 V
+     - 1.56 V
+   * - sf, 1.71 V, -40 C
+     - 1.40 V
+     - 1.52 V
+   * - fs, 1.71 V, 85 C
+     - 1.10 V
+     - 1.43 V
+
+A fixed delay after the sense node cannot cover this on slow ramps. ``ready`` now also
+waits for a supply check, which passes once vdd exceeds the core's own two gate drives,
+and then for a delay that does not start while vdd is still rising. The entries below
+follow how that delay was found.
+
+Supply check too close to 1.71 V at ss_cold
+-------------------------------------------
+
+The first supply check compared a 3/2 um LVT diode at I/8 with vbn through 0.5/2 um
+NMOS. It passed at 1.63 V at ss_cold, and at 1.59 to 1.675 V over eight mismatch
+samples (scratch start-up deck, seeds 1 to 8, the slow ramp with low_supply saved),
+so a worse sample could have kept ``ready`` low for good at 1.71 V. The check's
+devices now have 4 um lengths and four times the area, and the diode runs at a quarter
+of XMP4's current density. The check passes at 1.595 V at ss_cold and at 1.580 to
+1.613 V over the same eight seeds, and at 1.29 V at ff_hot.
+
+Ready delay shortest where it was needed most
+---------------------------------------------
+
+A delay after the supply check must cover the rest of the 10 us ramp, about 1 us at
+ff_hot, where the first check passed at 1.39 V and the current settles only at 1.56 V.
+
+- The first delay charged 0.5 pF with I/48 into a Schmitt trigger. It gave ``ready``
+  0.52 us after the current settled at ff_hot, but took 4.3 us at ss_cold, where the
+  current is less than half as large.
+- The second ended the count when the delay node came within one PMOS gate drive of
+  vdd (XMTP against XMTN), so that the charge needed grows where the current does. On
+  the slow ramp at ff_hot, with the nodes of the delay saved (scratch deck), the delay
+  node reached XMTP's threshold at 0.37 V and 7.9 us, with vdd at only 1.49 V, and
+  ``ready`` rose 0.39 us before the current settled at 8.28 us. The count ran while vdd
+  was low, so the threshold was low too.
+
+The count now waits for the end of the ramp. The current of a 0.5 pF capacitor from
+vdd, mirrored four times, drains the delay node faster than XMCH charges it while vdd
+rises at the bench's slow rate. ``ready`` then rises 0.5 to 3.1 us after the ramp ends,
+and 1.2 to 3.5 us after the fast ramp (``signoff sim`` of the start-up bench at the
+four corners and at sf and fs). The node after the capacitor settled through its
+diode for tens of microseconds after a ramp. The wake generator's supply current in
+power-down read 1.31 nA at tt, of which 0.94 to 1.26 nA flowed in that diode (scratch
+deck with its current saved). The node is now grounded in power-down, and the figure
+reads 0.24 nA.
+
+Ready read high at the first time step
+--------------------------------------
+
+The first start-up bench fed the load inverters of ``ready`` from a constant source.
+At 0.1 ns the inverter's output was already at 1.75 V and had lifted ``ready`` to
+85 mV through its gate, while the generator's own supply was at 1.8 mV (scratch deck
+of the fast ramp at tt with these three nodes saved). ``ready`` read high, and the
+bench counted two falls. Each inverter now takes its supply from its generator's ramp,
+or from a source with the same ramp for the wake generator.
+
+Power-down current in trapezoidal ringing
+-----------------------------------------
+
+The wake generator's supply current in power-down alternated between +1.46 and
+-1.46 uA from one time step to the next (scratch deck at tt with the supply current
+saved). The average over pairs of samples cancelled most of it, but an average window
+that reached the falling edge of pd also took in the generator's wake-up current and
+read 1.47 nA against 0.125 nA. The bench now uses Gear integration, under which the
+current is smooth at 0.115 nA by the end of power-down, and its window ends 0.1 us
+before pd falls.

@@ -139,7 +139,8 @@ def deck(schedule, header, netlist, vdd, common_mode):
 
     lines += ["* CONVERTER",
               "Xadc vinp vinn clk vrefp vrefn vcm a_vin a_calo a_cale a_fen a_fval b_calo b_cale b_fen b_fval final",
-              "+ a_hi a_lo b_hi b_lo x_hi x_lo vdd 0 madra_adc", ""]
+              "+ a_hi a_lo b_hi b_lo x_hi x_lo pd ready vdd 0 madra_adc",
+              "Vpd pd 0 0", "Xready ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1", "Cready ready 0 20f", ""]
 
     lines += ["* MEASUREMENTS",
               ".save vsup#branch v(vrefp) v(vrefn) v(xadc.outp_b) v(xadc.outn_b)",

@@ -49,7 +49,8 @@ def deck(phase, header, netlist):
               "Vrp vrefp_src 0 {vrefp}", "Rrp vrefp_src vrefp 50",
               "Vrn vrefn_src 0 {vrefn}", "Rrn vrefn_src vrefn 50",
               "Vcm vcm_src 0 {vcm}", "Rcm vcm_src vcm 50",
-              "Xbias ibx iby vdd vss madra_bias", ""]
+              "Xbias ibx iby vss ready vdd vss madra_bias",
+              "Xready ready vss vss vdd vdd ready_b sky130_fd_sc_hd__inv_1", "Cready ready vss 20f", ""]
 
     lines += ["* INPUT, HALF A VOLT DIFFERENTIAL ABOUT VCM, FROM 100 OHM PER LEG",
               "Vinp inp_src 0 dc {vcm+0.25} ac 1", f"Rinp inp_src inp {SOURCE_OHM}",

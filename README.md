@@ -56,7 +56,7 @@ input, and only then opens the bottom plates and the feedback of the amplifying 
 | madra_mdac | design/madra_mdac.spice, layout/madra_mdac.tcl | op-amp, C1 and C2 as four 125 fF MIM units each per side, LVT transmission gates, stray-cancelling dummy gates, loop-break ports fbp/fbn; drawn, 134.7 x 136.4 um |
 | madra_comparator | design/madra_comparator.spice | dynamic latch with signal and threshold pairs, cascoded and kick-neutralised inputs, NAND SR latch |
 | madra_ladder | design/madra_ladder.spice | eight 17 kohm res_high_po, MIM-decoupled taps |
-| madra_bias | design/madra_bias.spice | self-biased constant-gm generator with start-up |
+| madra_bias | design/madra_bias.spice | self-biased constant-gm generator with start-up, power-down and a ready output |
 | madra_clockgen | design/madra_clockgen.spice | non-overlapping early and late phases, strobes between them, B's extra strobe and mux select |
 | madra_stage (level) | design/madra_stage.spice | MDAC, comparators, input and comparator muxes, decision and d11 latches, DAC decoder, drivers |
 | madra_adc (level) | design/madra_adc.spice | two stages, ladder, bias, clock generator, logic input drivers |
