@@ -614,18 +614,19 @@ ff_hot, where the first check passed at 1.39 V and the current settles only at 1
   vdd (XMTP against XMTN), so that the charge needed grows where the current does. On
   the slow ramp at ff_hot, with the nodes of the delay saved (scratch deck), the delay
   node reached XMTP's threshold at 0.37 V and 7.9 us, with vdd at only 1.49 V, and
-  ``ready`` rose 0.39 us before the current settled at 8.28 us. The count ran while vdd
-  was low, so the threshold was low too.
+  ``ready`` rose at 7.87 us, 0.41 us before the current settled. The count ran while
+  vdd was low, so the threshold was low too.
 
 The count now waits for the end of the ramp. The current of a 0.5 pF capacitor from
 vdd, mirrored four times, drains the delay node faster than XMCH charges it while vdd
-rises at the bench's slow rate. ``ready`` then rises 0.5 to 3.1 us after the ramp ends,
-and 1.2 to 3.5 us after the fast ramp (``signoff sim`` of the start-up bench at the
-four corners and at sf and fs). The node after the capacitor settled through its
-diode for tens of microseconds after a ramp. The wake generator's supply current in
-power-down read 1.31 nA at tt, of which 0.94 to 1.26 nA flowed in that diode (scratch
-deck with its current saved). The node is now grounded in power-down, and the figure
-reads 0.24 nA.
+rises at the bench's slow rate. ``ready`` then rises 1.0 to 3.2 us after the ramp ends,
+and 1.7 to 3.6 us after the fast ramp (``signoff sim`` of the start-up bench at the
+four corners and at sf and fs, commit 31b8352).
+
+The node after that capacitor settled through its diode for tens of microseconds after
+a ramp. The wake generator's supply current in power-down read 1.31 nA at tt, of which
+0.94 to 1.26 nA flowed in that diode (scratch deck with its current saved). The node is
+now grounded in power-down, and the figure reads 0.24 nA.
 
 Ready read high at the first time step
 --------------------------------------
@@ -647,3 +648,14 @@ that reached the falling edge of pd also took in the generator's wake-up current
 read 1.47 nA against 0.125 nA. The bench now uses Gear integration, under which the
 current is smooth at 0.115 nA by the end of power-down, and its window ends 0.1 us
 before pd falls.
+
+Start-up at ss_cold 90 ns later
+-------------------------------
+
+With ``ready`` added, the start-up figure at ss_cold rose from 8.91 to 9.00 us, and
+the other corners moved by 10 ns at most. In scratch copies of the generator on the
+slow ramp at ss_cold, the core and power-down devices alone gave 8.91 us, and the
+sense node fell 50 ns later with the supply check in place. With the gates of XMCP and
+XMHP fed from a buffered copy of vbp instead of vbp itself, the figure was 8.92 us, so
+their 24 um2 of gate on vbp slows the start-up device's pull on vbp. The row's limit is
+15 us, and the devices keep their 4 um lengths for matching.
