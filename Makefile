@@ -3,6 +3,7 @@
 PYTHON   ?= python3
 CONFIG   := signoff/madra.toml
 CORE_CONFIG := signoff/madra_mdac.toml
+BIAS_CONFIG := signoff/madra_bias.toml
 CORNER   ?= tt
 CORES    ?= $(shell nproc)
 BUILD    := build
@@ -45,25 +46,30 @@ $(BUILD)/model/madra_model.vvp: $(MODEL_SOURCES) $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s madra_model_harness -o $@ $(MODEL_SOURCES) $(RTL)
 
-# Stage core drawn in Magic with the kit's device generators
-layout: $(BUILD)/layout/madra_mdac.gds
+# Stage core and bias generator drawn in Magic with the kit's device generators
+layout: $(BUILD)/layout/madra_mdac.gds $(BUILD)/layout/madra_bias.gds
 
-$(BUILD)/layout/madra_mdac.gds: layout/madra_mdac.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/madra_mdac.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
 	test -s $@
 
 # The drawn core extracted by signoff, its parallel fingers merged into one device each for the
 # benches (signoff checks this netlist against the schematic before simulating it)
-extract: $(BUILD)/extracted/madra_mdac_merged.spice
+extract: $(BUILD)/extracted/madra_mdac_merged.spice $(BUILD)/extracted/madra_bias.spice
 
 $(BUILD)/extracted/madra_mdac_merged.spice: $(BUILD)/layout/madra_mdac.gds madra/fingers.py
 	signoff extract -D core_netlist= $(CORE_CONFIG) madra_mdac
 	$(PYTHON) -m madra.fingers $(BUILD)/extracted/madra_mdac.spice $@
 
-# Datasheet picture of the drawn core (needs the klayout module of PYTHON_EXE)
+# The drawn bias generator extracted by signoff, as the benches simulate it
+$(BUILD)/extracted/madra_bias.spice: $(BUILD)/layout/madra_bias.gds
+	signoff extract $(BIAS_CONFIG) madra_bias
+
+# Datasheet pictures of the drawn blocks (need the klayout module of PYTHON_EXE)
 layout-plot: layout
 	$(PYTHON_EXE) -m madra.layout_plot $(BUILD)/layout/madra_mdac.gds doc/plots/madra_mdac_layout.png
+	$(PYTHON_EXE) -m madra.layout_plot $(BUILD)/layout/madra_bias.gds doc/plots/madra_bias_layout.png 800x400
 
 # The main job: the whole converter on transistors at one corner
 sim:
@@ -76,10 +82,11 @@ bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole: the converter (kind models) and the drawn core (kind analog)
+# Every configuration, whole: the converter (kind models) and the two drawn blocks (kind analog)
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(BIAS_CONFIG)
 
 test: unit signoff
 

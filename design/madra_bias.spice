@@ -96,9 +96,4 @@ XMOP1 ready_p pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMOP2 ready counting ready_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMON1 ready pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMON2 ready counting vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* WIRE LOADS
-* Estimated wire loads of the routes to the two stages.
-CWA ib_a vss 30f
-CWB ib_b vss 30f
 .ends madra_bias
