@@ -10,9 +10,10 @@ and IV. The converter serves the laser-bias and optical-power monitor of a
 transceiver chip.
 
 Each figure below names the run that made it and says whether it comes from the
-real-number model, from schematics or from the drawn core's extracted netlist. Every
-bench that simulates the stage core uses its extracted netlist, and the other blocks
-are schematics.
+real-number model, from schematics or from an extracted layout. Every bench that
+simulates the stage core or the bias generator uses its extracted netlist, and the
+other blocks are schematics. The results of the CI run below predate the drawn bias
+generator, which was a schematic in that run.
 
 Operation
 ---------
@@ -607,6 +608,97 @@ capacitance to the summing nodes.
      - 1.9 and 2.2 %
      - 5 %
 
+
+Drawn bias generator
+--------------------
+
+The bias generator madra_bias is drawn in Magic from the kit's device generators by
+``make layout`` and measures 97.6 x 57.2 um (5581 um2). The NMOS devices and the
+degeneration resistor sit in one row with their gate channel below and their diffusion
+channel above, the PMOS devices in a second row with the two channels mirrored, and
+the four MIMs in a row above the PMOS gates. Nets that cross channels climb on metal3.
+
+- The 1:4 pair is common-centroid: XMN2A and XMN2B, XMN1, XMN2C and XMN2D, in three
+  diffusion islands with shorted dummies at the ends and on both sides of XMN1. The
+  supply check's NMOS (XMHN, XMCN) stand beside it with the same orientation.
+- The PMOS mirror devices (XMPA, XMP3, XMP4, XMPB) are two 6 um fingers each, placed
+  XMPA XMP3, XMP4 XMPB, XMPB XMP4, XMP3 XMPA between shorted dummies, so every device
+  is centred on the middle of the group. XMCP and XMHP follow beside them.
+- Tap lines run along both rows, so no device lies further than the 15 um that the
+  latch-up rules allow from a tap.
+
+.. image:: plots/madra_bias_layout.png
+   :width: 70%
+
+Both of the kit's DRC decks pass, LVS matches, and the extracted generator holds
+444 fF of wiring capacitance, of which 104 fF lies between vdd and vss (``signoff run
+signoff/madra_bias.toml``, commit 6a697e7). The outputs ib_a and ib_b carry 14.6 and
+10.6 fF, where the schematic had estimated 30 fF each.
+
+.. list-table:: Start-up bench, schematic and extracted generator, ``signoff sim signoff/madra.toml startup --samples 0``
+   :header-rows: 1
+
+   * - figure
+     - netlist
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - start-up time
+     - schematic
+     - 8.51 us
+     - 9.00 us
+     - 8.27 us
+     - 15 us
+   * -
+     - extracted
+     - 8.39 us
+     - 8.95 us
+     - 8.19 us
+     -
+   * - ready after the currents settle, least of both ramps
+     - schematic
+     - 2.15 us
+     - 3.00 us
+     - 1.42 us
+     - 0 us
+   * -
+     - extracted
+     - 2.40 us
+     - 3.56 us
+     - 1.55 us
+     -
+   * - ready after the currents settle on wake-up
+     - schematic
+     - 1.12 us
+     - 1.43 us
+     - 0.79 us
+     - 0 us
+   * -
+     - extracted
+     - 1.29 us
+     - 1.74 us
+     - 0.91 us
+     -
+   * - supply current in power-down
+     - schematic
+     - 0.24 nA
+     - 0.17 nA
+     - 13.2 nA
+     -
+   * -
+     - extracted
+     - 0.35 nA
+     - 0.27 nA
+     - 15.5 nA
+     -
+
+``ready`` rises 0.2 to 0.6 us later on the extracted generator, while the output
+currents settle as before, so both ready margins grow. At tt the wiring of the delay
+and slope nodes accounts for most of the shift ("Design notes", section "The
+extracted bias generator"). The start-up row of signoff/madra_bias.toml gives 8.39, 8.95,
+8.22 and 8.19 us at tt, ss_cold, ss_hot and ff_hot, and the settling bench on the
+extracted generator gives 70.9 ns at tt, as before.
 
 Crossings of the specification's ranges
 ---------------------------------------

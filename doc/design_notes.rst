@@ -761,3 +761,60 @@ sense node fell 50 ns later with the supply check in place. With the gates of XM
 XMHP fed from a buffered copy of vbp instead of vbp itself, the figure was 8.92 us, so
 their 24 um2 of gate on vbp slows the start-up device's pull on vbp. The row's limit is
 15 us, and the devices keep their 4 um lengths for matching.
+
+Tap columns too short for their contacts
+----------------------------------------
+
+The first drawing of the bias generator had tap columns 1 um long. KLayout's deck gave
+9 m1.5 markers and Magic's rules 36 met1.5 markers, all at the ends of those columns,
+where the last contact had less than 0.06 um of metal1 around it (``signoff run
+signoff/madra_bias.toml --only drc`` on the first drawing). The tap columns are 2 um
+long now.
+
+Devices too far from a tap
+--------------------------
+
+The same run gave 15 LU.3 markers in the middle of the PMOS mirror strip, then 41 um
+long with taps only at its ends, and 4 LU.2 markers around the 1:4 pair. Each row now
+has a tap line along it beyond the gate contacts, on local interconnect only so that
+the gate columns cross it, joined to the row's tap columns.
+
+Riser vias beside column vias
+-----------------------------
+
+The same run gave 4 m2.2 markers in KLayout and 20 met2.2 in Magic, on the delay
+track of the PMOS gate channel and on the vss track of the NMOS diffusion channel. At
+the delay track a riser's via2 had landed 0.4 um from a column's via1, and the two
+pads left a notch in the track narrower than the metal2 spacing. The markers on the
+vss track were not looked at one by one. The drawing's own short check compares
+different nets only, so it had passed. Two pads of one net closer than 0.8 um on a
+track are now filled into one, and the second run had no marker in either deck.
+
+The extracted bias generator
+----------------------------
+
+The first drawing split each 12/2 mirror device into four 3 um fingers. On its
+extracted netlist the start-up bench's supply current in power-down read 27.2 nA at
+ff_hot against 13.2 nA on the schematic (``signoff sim signoff/madra.toml startup
+--corner ff_hot --samples 0``). A scratch copy of the schematic run with the four
+mirror devices as 3 um fingers gave 27.2 nA as well, and one with 6 um fingers
+15.4 nA, so the cause is the leakage per width of the continuous models, which rises
+at narrow fingers, and not the wiring. The mirror devices are two 6 um fingers each
+now, and the extracted generator reads 15.5 nA.
+
+The other differences come from the wiring, as scratch copies of the tt run of the
+final drawing showed:
+
+- With every wiring capacitor deleted from the extracted netlist, the figures return
+  to the schematic's within 0.07 us (ready 2.54 us after the fast ramp's start against
+  2.51 us, 0.26 nA in power-down against 0.24 nA).
+- With the wiring, ``ready`` rises 2.84 us after the fast ramp's start, 0.29 us later
+  than without it. Deleting only the wiring of delay and slope takes 0.23 us of that
+  away.
+- The headroom node is still rising by about 5 mV/us through XMHD at the end of
+  power-down, so its 24 fF of wiring draws current from the supply in the averaging
+  window. Deleting only that wiring takes the power-down current from 0.35 to
+  0.27 nA.
+
+Nothing in the circuit was changed for these. The ready margins grow with the later
+``ready``, and the start-up time falls by 0.05 to 0.12 us.

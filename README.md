@@ -11,14 +11,18 @@ The analog blocks are hand-written SPICE on the kit's devices, and the logic is
 synthesisable SystemVerilog that runs in ngspice through d_cosim. The stage core
 (madra_mdac: op-amp, capacitors and switches) is also drawn in Magic by
 layout/madra_mdac.tcl and signed off on its own in signoff/madra_mdac.toml (DRC, LVS,
-extraction and a residue-gain row). Every bench that simulates the core uses its
-extracted netlist; the other blocks (comparators, ladder, bias generator, clock
-generator and the stage glue) are schematics. A real-number SystemVerilog model of the
+extraction and a residue-gain row). The bias generator (madra_bias) is drawn by
+layout/madra_bias.tcl and signed off in signoff/madra_bias.toml (DRC, LVS, extraction
+and a start-up row). Every bench that simulates either block uses its extracted
+netlist; the other blocks (comparators, ladder, clock generator and the stage glue)
+are schematics. A real-number SystemVerilog model of the
 two stages, with parameters simulated at the same corner, runs behind the same logic
 for the INL, DNL and SNDR figures, and the logic goes through the kit's stock
 OpenROAD flow.
 
 ![The drawn stage core](doc/plots/madra_mdac_layout.png)
+
+![The drawn bias generator](doc/plots/madra_bias_layout.png)
 
 ## Block diagram
 
@@ -56,7 +60,7 @@ input, and only then opens the bottom plates and the feedback of the amplifying 
 | madra_mdac | design/madra_mdac.spice, layout/madra_mdac.tcl | op-amp, C1 and C2 as four 125 fF MIM units each per side, LVT transmission gates, stray-cancelling dummy gates, loop-break ports fbp/fbn; drawn, 134.7 x 136.4 um |
 | madra_comparator | design/madra_comparator.spice | dynamic latch with signal and threshold pairs, cascoded and kick-neutralised inputs, NAND SR latch |
 | madra_ladder | design/madra_ladder.spice | eight 17 kohm res_high_po, MIM-decoupled taps |
-| madra_bias | design/madra_bias.spice | self-biased constant-gm generator with start-up, power-down and a ready output |
+| madra_bias | design/madra_bias.spice, layout/madra_bias.tcl | self-biased constant-gm generator with start-up, power-down and a ready output; 1:4 pair and PMOS mirrors common-centroid; drawn, 97.6 x 57.2 um |
 | madra_clockgen | design/madra_clockgen.spice | non-overlapping early and late phases, strobes between them, B's extra strobe and mux select |
 | madra_stage (level) | design/madra_stage.spice | MDAC, comparators, input and comparator muxes, decision and d11 latches, DAC decoder, drivers |
 | madra_adc (level) | design/madra_adc.spice | two stages, ladder, bias, clock generator, logic input drivers |
@@ -79,6 +83,10 @@ also prints signoff/pending. A second fresh-clone run of `.ci/run` on commit a7f
 (the last change to anything CI runs) exited 0 with both configurations at SIGNOFF
 PASS and the same figures in every row, in 2804 s of wall time and 303.1 min of CPU.
 Mismatch samples use signoff's fixed seeds.
+
+The bias generator was drawn after these runs, so in the table below it is still a
+schematic. Its start-up figures on the extracted netlist are in the datasheet
+(section "Drawn bias generator"), and no CI run has been made with it yet.
 
 The stage core is simulated from its extracted netlist in every bench that lists it
 (settling, loop, noise, edges, conversion, linearity). The comparators, ladder, bias
@@ -142,8 +150,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 ## Use
 
 ```
-make build    # logic, the core's layout and its extraction, the logic's routed netlist
-make test     # unit tests, then signoff run on both configurations, whole
+make build    # logic, the layouts of the core and the bias generator and their extractions, the logic's routed netlist
+make test     # unit tests, then signoff run on every configuration, whole
 make sim      # the whole converter on transistors at tt (signoff sim, conversion bench)
 make bench BENCH=linearity CORNER=ss_cold   # one bench at one corner
 make model    # the real-number model behind the logic, compiled into build/model
@@ -155,7 +163,7 @@ Records too long for CI have their own targets, with results under `build/`:
 `make crossings` (every bench at six crossings of the specification's ranges),
 `make mismatch-record` (20 comparator and 20 settling samples and 3 conversions at
 ss_cold), `make comparator-record` and `make d11-kick-plot`. `make layout-plot`
-draws the core's picture with KLayout's Python module.
+draws the pictures of both drawn blocks with KLayout's Python module.
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages, builds
 everything (`make build`) and runs `make test`.
