@@ -632,10 +632,10 @@ the four MIMs in a row above the PMOS gates. Nets that cross channels climb on m
 
 Both of the kit's DRC decks pass, LVS matches, and the extracted generator holds
 444 fF of wiring capacitance, of which 104 fF lies between vdd and vss (``signoff run
-signoff/madra_bias.toml``, commit 6a697e7). The outputs ib_a and ib_b carry 14.6 and
+signoff/madra_bias.toml`` on a fresh clone of commit e2c04fe). The outputs ib_a and ib_b carry 14.6 and
 10.6 fF, where the schematic had estimated 30 fF each.
 
-.. list-table:: Start-up bench, schematic and extracted generator, ``signoff sim signoff/madra.toml startup --samples 0``
+.. list-table:: Start-up bench, ``signoff sim signoff/madra.toml startup --corner CORNER --samples 0`` on commit e2c04fe, with ``--schematic`` for the schematic rows
    :header-rows: 1
 
    * - figure
