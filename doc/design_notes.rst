@@ -549,3 +549,28 @@ conversion, against 0.066 mW for the synthesised netlist on the same activity. T
 routed netlist adds 46 clock buffers, 20 clock inverters, 350 repair buffers and the
 wires' capacitance (the flow's final report of the CI run of commit 8d33bcf); the
 power estimate prints only its total, so the share of each was not seen.
+
+Edge bench without an operating point at sf
+-------------------------------------------
+
+At sf, 1.71 V, -40 C with high passives the edges bench stopped at its first time point.
+Gmin stepping and source stepping failed, the transient operating point ended with
+"timestep too small", and the last iteration had 8.7e7 A in the supply (``signoff sim``
+of the edges bench on a scratch configuration with that corner added, commit e292966).
+The clock is low when the bench starts, so the clock generator holds phase 2 and stage A
+starts in its amplify phase. Its summing nodes, and the input nodes between its mux and
+its sampling switches, then see only capacitors, gates and off switches. In the last
+iteration the summing nodes stood at 0.895 and 0.476 V and the input nodes at 0.708 and
+0.238 V, with nothing driving either pair, while the clock generator's nodes had run off
+to 1e6 V. At ss_cold the same bench found its operating point only by true gmin stepping,
+with these four nodes at 0.855 V, a level set by gmin alone, and the select flop's output
+final_q at 0.478 V, between its two states. The conversion bench never meets this, since
+it starts with uic on a supply ramp and stage A resets in the first phase 1.
+
+Holding stage A's four floating nodes at vcm let true gmin stepping converge at sf (a
+scratch copy of the deck), while holding only the flop's state did not. With the
+floating nodes held, the solver left stage A's comp_hi latch at 0.62 V on both outputs.
+The bench now holds, for the operating point only, the floating nodes at vcm, where
+stage A's reset leaves them, and every latch at a zero decision (the comparators' SR
+latches, the decision latches and the select flop). The margins at tt and fs are those
+seen before (1.50 and 7.60 ns, 1.62 and 8.51 ns), and sf gives 1.81 and 8.92 ns.
