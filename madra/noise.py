@@ -21,6 +21,8 @@ LSB_V = 1.6 / 1024
 LATER_RESIDUES = 4.0 / 3.0
 BAND_HZ = (1e4, 1e10)         # the auto-zero of the sampling phase removes noise well below 10 kHz
 SOURCE_OHM = 100.0
+SAMPLING_F = 1e-12            # C1 + C2 of one side
+LIMIT_LSB = 0.3
 
 STAGE_CONTROLS = ["rst", "smp", "c1r", "c1z", "c2z", "amp", "dp", "dn"]
 
@@ -110,6 +112,29 @@ def kt_over_c_v(temperature_c, capacitance_f):
     return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / capacitance_f)
 
 
+def bounded_sampled_v(simulated_v, ktc_v):
+    """The sampled term, never below kT/C, and whether kT/C was taken."""
+    for name, value in (("simulated sampled term", simulated_v), ("kT/C", ktc_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the {name} is {value!r}, not a positive number")
+    if simulated_v < ktc_v:
+        return ktc_v, True
+    return simulated_v, False
+
+
+# The .noise band leaves the sampled term of a lone switch at 0.83 of kT/C's variance, so kT/C
+# bounds the sampled term from below.
+def figures(sampled_v, amplify_out_v, temperature_c):
+    """Every printed figure of the bench from the two phases' rms (V) at a temperature."""
+    ktc = kt_over_c_v(temperature_c, SAMPLING_F)
+    sampled, from_ktc = bounded_sampled_v(sampled_v, ktc)
+    total = total_input_noise_v(sampled, amplify_out_v)
+    return {"sampled_uv": sampled_v * 1e6, "ktc_uv": ktc * 1e6, "sampled_to_ktc": sampled_v / ktc,
+            "sampled_used_uv": sampled * 1e6, "sampled_from_ktc": int(from_ktc),
+            "amplify_out_uv": amplify_out_v * 1e6, "input_uv": total * 1e6, "input_lsb": total / LSB_V,
+            "input_margin_lsb": LIMIT_LSB - total / LSB_V}
+
+
 def input_noise(folder, header, netlist, temperature):
     """Run the noise decks in folder: the input-referred total and the figures it comes from (V, V/rtHz)."""
     results = {}
@@ -128,7 +153,8 @@ def input_noise(folder, header, netlist, temperature):
         raise ngspice.SimulationError(f"a 17 kohm res_high_po shows {density:.3g} V/rtHz, below the thermal noise of 5 kohm")
 
     results["poly_density"] = density
-    results["input"] = total_input_noise_v(results["sampling"], results["amplify"])
+    results["figures"] = figures(results["sampling"], results["amplify"], temperature)
+    results["input"] = results["figures"]["input_uv"] * 1e-6
     return results
 
 
@@ -136,13 +162,18 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     results = input_noise(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                           temperature)
-    total = results["input"]
     print(f"poly_nv = {results['poly_density'] * 1e9:.2f}")
-    print(f"sampled_uv = {results['sampling'] * 1e6:.2f}")
-    print(f"amplify_out_uv = {results['amplify'] * 1e6:.2f}")
-    print(f"ktc_uv = {kt_over_c_v(temperature, 1e-12) * 1e6:.2f}")
-    print(f"input_uv = {total * 1e6:.2f}")
-    print(f"input_lsb = {total / LSB_V:.4f}")
+    values = results["figures"]
+    if values["sampled_from_ktc"]:
+        print(f"the sampled term is kT/C: {values['sampled_uv']:.2f} uV simulated, under {values['ktc_uv']:.2f} uV")
+    else:
+        print(f"the sampled term is the simulated one: {values['sampled_uv']:.2f} uV, over kT/C at {values['ktc_uv']:.2f} uV")
+    for name in ("sampled_uv", "ktc_uv", "sampled_used_uv", "amplify_out_uv", "input_uv"):
+        print(f"{name} = {values[name]:.2f}")
+    print(f"sampled_to_ktc = {values['sampled_to_ktc']:.4f}")
+    print(f"sampled_from_ktc = {values['sampled_from_ktc']}")
+    print(f"input_lsb = {values['input_lsb']:.4f}")
+    print(f"input_margin_lsb = {values['input_margin_lsb']:.4f}")
     return 0
 
 

@@ -38,6 +38,51 @@ def test_total_noise_refuses_an_empty_figure(sampled, amplify):
         noise.total_input_noise_v(sampled, amplify)
 
 
+# KT/C BOUND
+def test_sampled_term_under_ktc_takes_ktc():
+    # the lone transmission gate of the kit notes: 55.9 uV simulated against 64.4 uV of kT/C
+    assert noise.bounded_sampled_v(55.9e-6, 64.4e-6) == (64.4e-6, True)
+
+
+def test_sampled_term_over_ktc_stays():
+    assert noise.bounded_sampled_v(64.4e-6, 55.9e-6) == (64.4e-6, False)
+
+
+@pytest.mark.parametrize("sampled, ktc", [(40e-6, 91e-6), (91e-6, 40e-6)])
+def test_sampled_term_is_the_larger_in_both_orders(sampled, ktc):
+    value, from_ktc = noise.bounded_sampled_v(sampled, ktc)
+    assert value == max(sampled, ktc)
+    assert from_ktc is (ktc > sampled)
+
+
+@pytest.mark.parametrize("sampled, ktc", [(None, 91e-6), (91e-6, None), (math.nan, 91e-6), (91e-6, math.inf),
+                                          (0.0, 91e-6), (-5e-5, 91e-6), (91e-6, 0.0), ("55.9e-6", 91e-6),
+                                          (True, 91e-6)])
+def test_missing_or_garbled_term_fails(sampled, ktc):
+    with pytest.raises(ValueError):
+        noise.bounded_sampled_v(sampled, ktc)
+
+
+def test_figures_bound_the_total_by_ktc():
+    # At 27 C kT/C of 1 pF a side is 91.04 uV. A simulated 45.5 uV (a ratio of 0.5) gives way to it:
+    # 4/3 (91.04^2 + 200^2) uV^2 with 400 uV at the output of a gain of 2.
+    values = noise.figures(45.52e-6, 400e-6, 27.0)
+    assert values["ktc_uv"] == pytest.approx(91.04, rel=1e-3)
+    assert values["sampled_to_ktc"] == pytest.approx(0.5, rel=1e-3)
+    assert values["sampled_from_ktc"] == 1
+    assert values["sampled_uv"] == pytest.approx(45.52) and values["sampled_used_uv"] == pytest.approx(91.04, rel=1e-3)
+    assert values["input_uv"] == pytest.approx(math.sqrt(4 / 3 * (91.04 ** 2 + 200 ** 2)), rel=1e-3)
+    assert values["input_lsb"] == pytest.approx(values["input_uv"] * 1e-6 / (1.6 / 1024))
+    assert values["input_margin_lsb"] == pytest.approx(0.3 - values["input_lsb"])
+
+
+def test_figures_keep_a_simulated_term_over_ktc():
+    values = noise.figures(182.08e-6, 400e-6, 27.0)
+    assert values["sampled_to_ktc"] == pytest.approx(2.0, rel=1e-3)
+    assert values["sampled_from_ktc"] == 0
+    assert values["input_uv"] == pytest.approx(math.sqrt(4 / 3 * (182.08 ** 2 + 200 ** 2)), rel=1e-6)
+
+
 # DECKS
 def test_sampling_deck_probes_the_charge_across_the_capacitors():
     deck = noise.deck("sampling", "header.spice", "cells.spice")
