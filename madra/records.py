@@ -27,8 +27,16 @@ CROSSINGS = [
     {"name": "ss_cold_low_passives", "process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
     {"name": "ss_hot_low_passives", "process": "ss", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
     {"name": "ff_hot_high_passives", "process": "ff", "vdd": 1.89, "temp": 85, "res": "high", "cap": "high"},
+    # The process skews weigh most on the comparator (NMOS pair, LVT PMOS latch) and the
+    # common-mode loop (NMOS pair, PMOS mirror).
+    {"name": "sf_cold", "process": "sf", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "fs_hot", "process": "fs", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
 ]
-CROSSING_BENCHES = ["settling", "loop", "noise", "startup", "edges", "comparator", "residue", "conversion"]
+CROSSING_BENCHES = ["settling", "loop", "noise", "startup", "edges", "comparator", "residue", "conversion",
+                    "conversion_overrange"]
+
+# Inputs of +-0.85 to +-0.95 V, each followed by an in-range input, on transistors
+OVERRANGE_BENCH = {"name": "conversion_overrange", "command": "python3 -m madra.conversion --inputs overrange"}
 
 # MISMATCH RECORD
 MISMATCH_CORNER = "ss_cold"
@@ -73,7 +81,8 @@ def configuration(corners, samples):
     parts += [table("corner", dict(corner, params=PARAMS)) for corner in corners]
     parts.append(table("library", project["library"], array=False))
     parts += [table("cell", cell) for cell in project.get("cell", [])]
-    parts += [table("bench", bench) for bench in project["bench"] + core["bench"]]
+    conversion = next(bench for bench in project["bench"] if bench["name"] == "conversion")
+    parts += [table("bench", bench) for bench in project["bench"] + [dict(conversion, **OVERRANGE_BENCH)] + core["bench"]]
     names = {corner["name"] for corner in corners}
     pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.startswith("madra:spec:")}
