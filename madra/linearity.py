@@ -139,6 +139,32 @@ def code_density(record, bits=BITS):
     return CodeDensity(dnl, inl, mean_hits, lowest, highest)
 
 
+# CODE RANGE
+# A calibrated offset under one LSB shifts the digital range by at most one code, so a ramp may
+# miss code 0 or the top code, never more than one of them.
+MOST_CUT_CODES = 1
+
+
+def cut_codes(lowest, highest, bits=BITS):
+    """Codes the record never reaches below its lowest and above its highest end code."""
+    top = 2 ** bits - 1
+    for value in (lowest, highest):
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+            raise ValueError(f"an end code is {value!r}, not an integer")
+    if not 0 <= lowest < highest <= top:
+        raise ValueError(f"end codes {lowest} and {highest} are not a range within 0 to {top}")
+    return lowest, top - highest
+
+
+def check_code_range(lowest, highest, bits=BITS, most=MOST_CUT_CODES):
+    """The cut codes at the low and high end; more in all than an offset can explain is an error."""
+    low, high = cut_codes(lowest, highest, bits)
+    if low + high > most:
+        raise ValueError(f"the record stops {low} codes short of code 0 and {high} short of code "
+                         f"{2 ** bits - 1}, more than the {most} that an offset under one LSB explains")
+    return low, high
+
+
 # SNDR
 def sndr_db(record, cycles, bits=BITS):
     """SNDR of a coherently sampled sine of the given number of cycles in the record.

@@ -56,6 +56,9 @@ def code_density(folder, name, params):
     print(f"{name}_dnl_lsb = {result.dnl_lsb:.4f}")
     print(f"{name}_lowest_code = {result.lowest}")
     print(f"{name}_highest_code = {result.highest}")
+    low, high = linearity.cut_codes(result.lowest, result.highest)
+    print(f"{name}_cut_low_codes = {low}")
+    print(f"{name}_cut_high_codes = {high}")
     print(f"{name}_missing_codes = {len(result.missing)}")
     print(f"{name}_ratio_error_a = {run.ratio_error_a:.6f}")
     print(f"{name}_ratio_error_b = {run.ratio_error_b:.6f}")
@@ -78,6 +81,19 @@ def main():
         varied = dict(quiet, ratio_a=quiet["ratio_a"] + sign_a * SIGMAS * sigma,
                       ratio_b=quiet["ratio_b"] + sign_b * SIGMAS * sigma)
         results[name] = code_density(folder, name, varied)
+
+    # CODE RANGE
+    # The INL and DNL cover only the codes between the end codes, so a run that cuts more codes
+    # than an offset explains fails the bench.
+    cut = max(sum(linearity.cut_codes(result.lowest, result.highest)) for result in results.values())
+    print(f"cut_codes = {cut}")
+    print(f"cut_margin_codes = {linearity.MOST_CUT_CODES - cut}")
+    for name, result in results.items():
+        try:
+            linearity.check_code_range(result.lowest, result.highest)
+        except ValueError as error:
+            print(f"run {name}: {error}")
+            return 1
 
     worst_inl = max(results, key=lambda name: results[name].inl_lsb)
     worst_dnl = max(results, key=lambda name: results[name].dnl_lsb)

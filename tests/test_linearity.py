@@ -218,3 +218,39 @@ def test_ramp_that_does_not_overdrive_is_refused():
     codes = [code for code in ramp_codes(overdrive=5.0) if code != 0] + [0] * 10
     with pytest.raises(ValueError, match="overdrive"):
         linearity.code_density(codes)
+
+
+# CODE RANGE
+def test_full_range_cuts_nothing():
+    assert linearity.check_code_range(0, TOP) == (0, 0)
+
+
+@pytest.mark.parametrize("lowest, highest, cut", [(1, TOP, (1, 0)), (0, TOP - 1, (0, 1))])
+def test_one_code_cut_at_either_end_is_an_offset(lowest, highest, cut):
+    assert linearity.check_code_range(lowest, highest) == cut
+
+
+@pytest.mark.parametrize("lowest, highest", [(2, TOP), (0, TOP - 2), (1, TOP - 1)])
+def test_more_cut_codes_than_an_offset_explains_fail(lowest, highest):
+    with pytest.raises(ValueError, match="short of code 0"):
+        linearity.check_code_range(lowest, highest)
+
+
+def test_cut_codes_count_each_end_on_its_own():
+    assert linearity.cut_codes(3, TOP - 5) == (3, 5)
+    assert linearity.cut_codes(5, TOP - 3) == (5, 3)
+
+
+def test_cut_codes_of_a_density_record():
+    result = linearity.code_density([max(code, 1) for code in ramp_codes()])
+    assert linearity.check_code_range(result.lowest, result.highest) == (1, 0)
+    result = linearity.code_density([min(max(code, 1), TOP - 1) for code in ramp_codes()])
+    with pytest.raises(ValueError):
+        linearity.check_code_range(result.lowest, result.highest)
+
+
+@pytest.mark.parametrize("lowest, highest", [(None, TOP), (0, None), (0.0, TOP), (0, "1023"), (True, TOP),
+                                             (TOP, 0), (5, 5), (-1, TOP), (0, TOP + 1)])
+def test_garbled_end_codes_fail(lowest, highest):
+    with pytest.raises(ValueError):
+        linearity.check_code_range(lowest, highest)
