@@ -9,10 +9,10 @@
 
 * INPUT MUX
 * insel high takes vinp/vinn, low takes altp/altn, and only while the stage samples (ps high).
-* The logic changes insel half a period before the sampling phase it serves, while the stage
-* amplifies; gated by ps, the mux then stays open and cannot kick the residue that the other
-* stage is sampling. LVT gates at 4/0.35 and 8/0.35, under 1 kohm from 0.5 to 1.3 V at ss_cold, so
-* the series pair still settles well inside a phase.
+* The logic changes insel on the clock edge that opens the sampling phase it serves, about 9 ns
+* before ps rises at ss_cold. Gated by ps, the mux stays open until then and cannot kick the
+* residue that the other stage is sampling. LVT gates at 4/0.35 and 8/0.35, under 1 kohm from 0.5
+* to 1.3 V at ss_cold, so the series pair still settles well inside a phase.
 XMINSBn inselb insel vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMINSBp inselb insel vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVSna vsel_n insel vsel_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

@@ -134,10 +134,10 @@ the same corner, made by the bench that uses them:
      - comparator deck, one run without mismatch
    * - noise
      - input-referred rms
-     - the noise bench's .noise estimate with kT/C
+     - the noise bench's .noise estimate, its sampled term never below kT/C
    * - Vref
-     - vrefp - vrefn
-     - the corner
+     - vrefp - vrefn as the converter sees it
+     - reference deck, the ladder behind the bench's 50 ohm reference sources
 
 The op-amp bias current of the residue deck is the one the bias generator settles
 to in the start-up deck of the same run. The linearity bench also runs a of both
@@ -284,7 +284,8 @@ them were not simulated.
    * - item
      - condition
    * - supply vdd
-     - 1.71 to 1.89 V, through 0.2 ohm in the benches
+     - 1.71 to 1.89 V, through 0.2 ohm in the conversion bench, 0.5 ohm in the noise bench
+       and directly in the other benches
    * - temperature
      - -40 to 85 C
    * - input vinp, vinn
@@ -500,10 +501,13 @@ drawn in Magic from the kit's device generators by ``make layout`` and measures
 134.7 x 136.4 um (18366 um2). The sixteen 125 fF units sit in one common-centroid
 array inside a ring of shorted dummies, with the switch blocks on either side and
 the op-amp above. The input pair and the common-mode pair are each drawn
-common-centroid in one row (n p p n), with shorted dummies at their ends. Each reset gate shares its strip with a dummy gate
-mirrored about the summing-node column, so the summing node couples to both
-feedback nets alike, and the summing nodes reach the op-amp on metal4 with vss
-beside and under them.
+common-centroid in one row (n p p n), with shorted dummies at their ends. Each reset
+gate shares its strip with a dummy gate mirrored about the summing-node column, so the
+summing node couples to both feedback nets alike. The summing nodes reach the op-amp on
+metal4 with vss beside and under them, but their routes differ. sump joins the array on
+two metal4 straps and a trunk, sumn on one strap and a trunk, so the extraction puts
+36.9 fF from sump to vss and 27.5 fF from sumn. The residue, settling and loop benches
+simulate the extracted core with this difference.
 
 .. image:: plots/madra_mdac_layout.png
    :width: 60%
