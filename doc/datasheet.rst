@@ -571,6 +571,15 @@ with these corners and the project's rows into ``build/records``), on the netlis
 of commit c351634. The residue bench takes the bias current that the start-up bench
 settled to at the same crossing. Every row held; nothing failed.
 
+The record now also covers the process skews sf (1.71 V, -40 C, passives high) and fs
+(1.71 V, 85 C, passives low), which weigh most on the comparator and the common-mode
+loop, and a conversion of over-range inputs (+-0.85 to +-0.95 V, each followed by an
+in-range input) at every crossing. At the two skews the short benches ran one at a time
+with ``signoff sim build/records/crossings.toml BENCH --corner sf_cold --samples 0`` (and
+``fs_hot``) on commit 8ace18a, and the edges bench of commit f5e7055 ran on a scratch
+configuration with the same two corners. Their conversions have not run yet, so the
+converter table leaves them open.
+
 .. list-table:: The stage core (extracted) and its neighbours
    :header-rows: 1
 
@@ -623,6 +632,20 @@ settled to at the same crossing. Every row held; nothing failed.
      - 4.41e-4
      - 0.209 LSB
      - 8.28 us
+   * - sf, 1.71 V, -40 C, passives high
+     - 103.4 ns
+     - 91.3, 74.5 deg
+     - 1.45, 1.86 %
+     - 0.75e-4
+     - 0.156 LSB
+     - 8.88 us
+   * - fs, 1.71 V, 85 C, passives low
+     - 50.3 ns
+     - 92.0, 69.2 deg
+     - 1.82, 2.39 %
+     - 2.47e-4
+     - 0.221 LSB
+     - 8.36 us
    * - limit
      - 140 ns
      - 60 deg
@@ -676,6 +699,18 @@ settled to at the same crossing. Every row held; nothing failed.
      - 1.23, 6.38 ns
      - -4.6, +4.4 mV
      - 1.47 mW
+   * - sf, 1.71 V, -40 C, passives high
+     - not run yet
+     - not run yet
+     - 1.81, 8.92 ns
+     - +5.3, -5.4 mV
+     - not run yet
+   * - fs, 1.71 V, 85 C, passives low
+     - not run yet
+     - not run yet
+     - 1.62, 8.51 ns
+     - -1.7, +1.6 mV
+     - not run yet
    * - limit
      - 4 LSB
      - 0
@@ -685,7 +720,8 @@ settled to at the same crossing. Every row held; nothing failed.
 
 The tightest figures are the sampling-phase phase margin with slow transistors and
 low passives (64.2 deg, against 70.3 deg at ss_cold) and the strobe margin fast and
-cold (1.09 ns). Their causes were not looked into.
+cold (1.09 ns). Their causes were not looked into. At sf the residue settles in 103.4 ns,
+the slowest of any corner or crossing so far (ss_cold gives 102.0 ns).
 
 Mismatch record
 ---------------

@@ -152,7 +152,8 @@ make plots    # the datasheet's plots from the runs of the last make test
 ```
 
 Records too long for CI have their own targets, with results under `build/`:
-`make crossings` (every bench at six crossings of the specification's ranges),
+`make crossings` (every bench at six crossings of the specification's ranges and at the
+process skews sf and fs, with a conversion of over-range inputs),
 `make mismatch-record` (20 comparator and 20 settling samples and 3 conversions at
 ss_cold), `make comparator-record` and `make d11-kick-plot`. `make layout-plot`
 draws the core's picture with KLayout's Python module.
