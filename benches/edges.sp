@@ -69,8 +69,8 @@ Xl_xlo x_lo 0 0 vdd vdd l_xlo sky130_fd_sc_hd__inv_1
 * The clock starts low, so stage A starts in its amplify phase, where its summing nodes and input
 * nodes have no DC path, and every latch holds a state that nothing sets before the first edges.
 * The operating point holds the floating nodes at vcm, where stage A's reset leaves them, and every
-* latch at a zero decision, and releases them at the first time point. Left to the solver, the
-* operating point failed at sf, 1.71 V, -40 C, and at ss_cold it left the select flop at 0.48 V.
+* latch low, and releases them at the first time point. Left to the solver, the operating point
+* failed at sf, 1.71 V, -40 C, and at ss_cold it left the select flop at 0.48 V.
 .ic v(xadc.xa.xmdac.sump)={vcm} v(xadc.xa.xmdac.sumn)={vcm} v(xadc.xa.inp)={vcm} v(xadc.xa.inn)={vcm}
 .ic v(xadc.xa.qhi)=0 v(xadc.xa.qlo)=0 v(xadc.xb.qhi)=0 v(xadc.xb.qlo)=0
 + v(xadc.xa.lhi_x)=0 v(xadc.xa.llo_x)=0 v(xadc.xa.lxhi_x)=0 v(xadc.xa.lxlo_x)=0

@@ -571,6 +571,7 @@ Holding stage A's four floating nodes at vcm let true gmin stepping converge at 
 scratch copy of the deck), while holding only the flop's state did not. With the
 floating nodes held, the solver left stage A's comp_hi latch at 0.62 V on both outputs.
 The bench now holds, for the operating point only, the floating nodes at vcm, where
-stage A's reset leaves them, and every latch at a zero decision (the comparators' SR
-latches, the decision latches and the select flop). The margins at tt and fs are those
-seen before (1.50 and 7.60 ns, 1.62 and 8.51 ns), and sf gives 1.81 and 8.92 ns.
+stage A's reset leaves them, and every latch low (the comparators' SR latches, the
+decision latches and the select flop). At tt, ss_cold, ss_hot, ff_hot and fs the strobe
+and control margins are within 0.01 ns of the runs before, and sf gives 1.81 and 8.92 ns
+(``signoff sim`` of the edges bench at each corner, commit f5e7055).
