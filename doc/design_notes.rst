@@ -563,7 +563,7 @@ its sampling switches, then see only capacitors, gates and off switches. In the 
 iteration the summing nodes stood at 0.445 and 0.621 V and the input nodes at 0.296 and
 0.437 V, with nothing driving either pair, while the clock generator's nodes had run off
 to as much as 6e8 V. At ss_cold the same bench found its operating point only by true
-gmin stepping, with these four nodes at 0.855 V, a level set by gmin alone, and the
+gmin stepping, with these four nodes at 0.855 V, where the stepping left them, and the
 select flop's output final_q at 0.478 V, between its two states. The conversion bench never meets this, since
 it starts with uic on a supply ramp and stage A resets in the first phase 1.
 
