@@ -555,17 +555,18 @@ Edge bench without an operating point at sf
 
 At sf, 1.71 V, -40 C with high passives the edges bench stopped at its first time point.
 Gmin stepping and source stepping failed, the transient operating point ended with
-"timestep too small", and the last iteration had 8.7e7 A in the supply (``signoff sim``
+"timestep too small", and its last iteration had 8.7e7 A in the supply (``signoff sim``
 of the edges bench on a scratch configuration with that corner added, commit e292966).
+That iteration is no solution, since the ladder's taps stood out of order and the clock
+generator's nodes at up to 6e8 V, so the cause was found from the runs below.
+
 The clock is low when the bench starts, so the clock generator holds phase 2 and stage A
 starts in its amplify phase. Its summing nodes, and the input nodes between its mux and
-its sampling switches, then see only capacitors, gates and off switches. In the last
-iteration the summing nodes stood at 0.445 and 0.621 V and the input nodes at 0.296 and
-0.437 V, with nothing driving either pair, while the clock generator's nodes had run off
-to as much as 6e8 V. At ss_cold the same bench found its operating point only by true
-gmin stepping, with these four nodes at 0.855 V, where the stepping left them, and the
-select flop's output final_q at 0.478 V, between its two states. The conversion bench never meets this, since
-it starts with uic on a supply ramp and stage A resets in the first phase 1.
+its sampling switches, then see only capacitors, gates and off switches. At ss_cold the
+same bench found its operating point only by true gmin stepping, with these four nodes
+at 0.855 V, where the stepping left them, and the select flop's output final_q at
+0.478 V, between its two states. The conversion bench never meets this, since it starts
+with uic on a supply ramp and stage A resets in the first phase 1.
 
 Holding stage A's four floating nodes at vcm let true gmin stepping converge at sf (a
 scratch copy of the deck), while holding only the flop's state did not. With the
