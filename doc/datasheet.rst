@@ -506,8 +506,8 @@ gate shares its strip with a dummy gate mirrored about the summing-node column, 
 summing node couples to both feedback nets alike. The summing nodes reach the op-amp on
 metal4 with vss beside and under them, but their routes differ. sump joins the array on
 two metal4 straps and a trunk, sumn on one strap and a trunk, so the extraction puts
-36.9 fF from sump to vss and 27.5 fF from sumn. The residue, settling and loop benches
-simulate the extracted core with this difference.
+36.9 fF from sump to vss and 27.5 fF from sumn. Every bench on the extracted core
+includes this difference.
 
 .. image:: plots/madra_mdac_layout.png
    :width: 60%
