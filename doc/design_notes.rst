@@ -818,3 +818,30 @@ final drawing showed:
 
 Nothing in the circuit was changed for these. The ready margins grow with the later
 ``ready``, and the start-up time falls by 0.05 to 0.12 us.
+
+Edge bench without an operating point at sf
+-------------------------------------------
+
+At sf, 1.71 V, -40 C with high passives the edges bench stopped at its first time point.
+Gmin stepping and source stepping failed, the transient operating point ended with
+"timestep too small", and its last iteration had 8.7e7 A in the supply (``signoff sim``
+of the edges bench on a scratch configuration with that corner added, commit e292966).
+That iteration is no solution, since the ladder's taps stood out of order and the clock
+generator's nodes at up to 6e8 V, so the cause was found from the runs below.
+
+The clock is low when the bench starts, so the clock generator holds phase 2 and stage A
+starts in its amplify phase. Its summing nodes, and the input nodes between its mux and
+its sampling switches, then see only capacitors, gates and off switches. At ss_cold the
+same bench found its operating point only by true gmin stepping, with these four nodes
+at 0.855 V, where the stepping left them, and the select flop's output final_q at
+0.478 V, between its two states. The conversion bench never meets this, since it starts
+with uic on a supply ramp and stage A resets in the first phase 1.
+
+Holding stage A's four floating nodes at vcm let true gmin stepping converge at sf (a
+scratch copy of the deck), while holding only the flop's state did not. With the
+floating nodes held, the solver left stage A's comp_hi latch at 0.62 V on both outputs.
+The bench now holds, for the operating point only, the floating nodes at vcm, where
+stage A's reset leaves them, and every latch low (the comparators' SR latches, the
+decision latches and the select flop). At tt, ss_cold, ss_hot, ff_hot and fs the strobe
+and control margins are within 0.01 ns of the runs before, and sf gives 1.81 and 8.92 ns
+(``signoff sim`` of the edges bench at each corner, commit f5e7055).
