@@ -11,7 +11,7 @@ RTL      := rtl/madra_logic.sv
 COSIM    := rtl/madra_cosim.sv
 
 .PHONY: all build rtl flow model layout extract layout-plot sim bench unit test signoff plots crossings \
-        mismatch-record comparator-record d11-kick-plot clean
+        mismatch-record slow-ramp-record comparator-record d11-kick-plot clean
 
 all: build
 
@@ -71,9 +71,11 @@ layout-plot: layout
 	$(PYTHON_EXE) -m madra.layout_plot $(BUILD)/layout/madra_mdac.gds doc/plots/madra_mdac_layout.png
 	$(PYTHON_EXE) -m madra.layout_plot $(BUILD)/layout/madra_bias.gds doc/plots/madra_bias_layout.png 800x400
 
-# The main job: the whole converter on transistors at one corner
-sim:
-	signoff sim $(CONFIG) conversion --corner $(CORNER)
+# The main job: the whole converter on transistors at one corner, without mismatch samples
+SIM := $(BUILD)/sim
+sim: build
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0 --out $(SIM)
+	cat $(SIM)/spec/conversion/$(CORNER)/codes.csv
 
 # One bench at one corner, for design work: make bench BENCH=settling CORNER=ss_cold
 bench:
@@ -94,6 +96,11 @@ test: unit signoff
 # specification's ranges, and a longer mismatch record at ss_cold (with the comparator's below)
 crossings: build
 	$(PYTHON) -m madra.records crossings -j $(CORES)
+
+# Calibration on the 10 us supply ramp at ss_cold, with rst_n released at 1 us and cal_start high
+# from the start, beside the same on a 1 us ramp: terms and codes in build/records/slow-ramp.md
+slow-ramp-record: build
+	$(PYTHON) -m madra.records slow-ramp -j 2
 
 mismatch-record: build comparator-record
 	$(PYTHON) -m madra.records mismatch -j $(CORES)

@@ -4,6 +4,7 @@ and runs `signoff sim` on it; the results land in that folder's spec/table.md an
 
     python3 -m madra.records crossings [-j CORES]
     python3 -m madra.records mismatch [-j CORES]   (settling and conversion; the comparator has its own target)
+    python3 -m madra.records slow-ramp [-j CORES]  (calibration on a 10 us supply ramp against a 1 us one)
 """
 
 import argparse
@@ -37,6 +38,19 @@ CROSSING_BENCHES = ["settling", "loop", "noise", "startup", "edges", "comparator
 
 # Inputs of +-0.85 to +-0.95 V, each followed by an in-range input, on transistors
 OVERRANGE_BENCH = {"name": "conversion_overrange", "command": "python3 -m madra.conversion --inputs overrange"}
+
+# SLOW SUPPLY RAMP
+# The clock runs from the start, rst_n is released at 1 us and cal_start is high from 0.5 us, so the
+# calibration waits for the bias generator's ready on either ramp.
+RAMP_CORNER = "ss_cold"
+RAMP_RUNS = [
+    {"name": "conversion_ramp_10us",
+     "command": "python3 -m madra.conversion --ramp 10e-6 --release 1e-6 --cal-start 0.5e-6 --clock-start 1"},
+    {"name": "conversion_ramp_1us",
+     "command": "python3 -m madra.conversion --ramp 1e-6 --release 1e-6 --cal-start 0.5e-6 --clock-start 1"},
+]
+RAMP_FIGURES = ["calibration_edge", "ratio_error_a", "ratio_error_b", "offset_lsb", "error_lsb",
+                "unquantized_error_lsb", "ready_us", "d11_errors"]
 
 # MISMATCH RECORD
 MISMATCH_CORNER = "ss_cold"
@@ -102,9 +116,59 @@ def configuration(corners, samples):
     return "\n".join(parts)
 
 
+def ramp_configuration():
+    """The converter's configuration at one corner with the two ramp benches and no rows: the
+    record is their figures and codes side by side."""
+    project = load("signoff/madra.toml")
+    locked = load(project["include"])
+    corner = next(c for c in locked["corner"] if c["name"] == RAMP_CORNER)
+    conversion = next(bench for bench in project["bench"] if bench["name"] == "conversion")
+    parts = [f'kind = "models"\nkit = "{locked["kit"]}"\n', table("models", locked["models"], array=False)]
+    if "vars" in project:
+        parts.append(table("vars", project["vars"], array=False))
+    parts += [table("corner", corner), table("library", project["library"], array=False)]
+    parts += [table("cell", cell) for cell in project.get("cell", [])]
+    parts += [table("bench", dict(conversion, minutes=150, **bench)) for bench in RAMP_RUNS]
+    return "\n".join(parts)
+
+
+def ramp_summary(folder):
+    """Figures and codes of the two ramp runs, one column each; a missing figure or code file fails."""
+    columns = []
+    for bench in RAMP_RUNS:
+        place = folder / "spec" / bench["name"] / RAMP_CORNER
+        log = (place / "command.log").read_text() if (place / "command.log").exists() else ""
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", log, flags=re.MULTILINE))
+        missing = [name for name in RAMP_FIGURES if name not in figures]
+        codes = place / "codes.csv"
+        if missing or not codes.exists():
+            raise SystemExit(f"{bench['name']}: no {', '.join(missing) or 'codes.csv'} in {place}")
+        rows = [line.split(",")[:3] for line in codes.read_text().splitlines()[1:]]
+        columns.append((bench["name"], figures, rows))
+    lines = ["| figure | " + " | ".join(name for name, _, _ in columns) + " |", "|---|---|---|"]
+    lines += [f"| {name} | " + " | ".join(figures[name] for _, figures, _ in columns) + " |" for name in RAMP_FIGURES]
+    lines += ["", "| input (V) | " + " | ".join(f"{name} code (unquantized)" for name, _, _ in columns) + " |",
+              "|---|---|---|"]
+    for index, row in enumerate(columns[0][2]):
+        lines.append(f"| {row[0]} | " + " | ".join(f"{rows[index][1]} ({float(rows[index][2]):.3f})"
+                                                for _, _, rows in columns) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def run(kind, cores):
     OUT.mkdir(parents=True, exist_ok=True)
     config = OUT / f"{kind}.toml"
+    if kind == "slow-ramp":
+        config.write_text(ramp_configuration())
+        folder = OUT / kind
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), *(bench["name"] for bench in RAMP_RUNS),
+                   "--corner", RAMP_CORNER, "--samples", "0", "-j", str(cores), "--out", str(folder.relative_to(ROOT))]
+        print("$ " + " ".join(command), flush=True)
+        failed = subprocess.run(command, cwd=ROOT).returncode
+        summary = ramp_summary(folder)
+        (OUT / f"{kind}.md").write_text(summary)
+        print(summary)
+        return failed
     if kind == "crossings":
         config.write_text(configuration(CROSSINGS, samples=False))
         commands = [["signoff", "sim", str(config.relative_to(ROOT)), *CROSSING_BENCHES,
@@ -150,7 +214,7 @@ def residue_at_crossings(config):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m madra.records")
-    parser.add_argument("kind", choices=["crossings", "mismatch"])
+    parser.add_argument("kind", choices=["crossings", "mismatch", "slow-ramp"])
     parser.add_argument("-j", type=int, default=4, help="cores to use")
     args = parser.parse_args(argv)
     return run(args.kind, args.j)

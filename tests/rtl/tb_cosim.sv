@@ -9,10 +9,13 @@ module tb_cosim;
   // BENCH CONTROLS (ns, and model settings in V)
   real    period = 400.0;
   real    clock_delay = 0.0;     // first rising edge
+  real    clock_stop = -1.0;     // the clock stays low from the first falling edge after this, when given
+  real    clock_restart = -1.0;  // first rising edge after the stop
   real    release_at = 100.0;
   real    start_at = 100.0;
   real    stop_at = 40000.0;
-  real    ready_low_at = -1.0;      // ready low from here to ready_high_at, when given
+  real    ready_rise_at = 0.002;    // ready starts low, as the bias generator's does, and rises here
+  real    ready_low_at = -1.0;      // ready low again from here to ready_high_at, when given
   real    ready_high_at = -1.0;
   integer k = 0;
   string  inputs_path;
@@ -25,7 +28,7 @@ module tb_cosim;
   logic       cal_start = 1'b0;
   logic [3:0] avg_log2 = 4'd0;
   real        vin = 0.0;
-  logic       ready = 1'b1;            // held high, as the bench deck holds it
+  logic       ready;
   logic       model_ready;
   logic       a_hi, a_lo, b_hi, b_lo, x_hi, x_lo;
   logic       a_vin, a_cal_off, a_cal_err, a_force_en, a_force_val;
@@ -54,9 +57,12 @@ module tb_cosim;
     bit     known;
     void'($value$plusargs("period=%f", period));
     void'($value$plusargs("clock_delay=%f", clock_delay));
+    void'($value$plusargs("clock_stop=%f", clock_stop));
+    void'($value$plusargs("clock_restart=%f", clock_restart));
     void'($value$plusargs("release=%f", release_at));
     void'($value$plusargs("start=%f", start_at));
     void'($value$plusargs("stop=%f", stop_at));
+    void'($value$plusargs("ready_rise=%f", ready_rise_at));
     void'($value$plusargs("ready_low=%f", ready_low_at));
     void'($value$plusargs("ready_high=%f", ready_high_at));
     void'($value$plusargs("k=%d", k));
@@ -88,7 +94,11 @@ module tb_cosim;
     forever begin
       clk = 1'b1;
       #(period / 2.0) clk = 1'b0;
-      #(period / 2.0);
+      if (clock_stop > 0.0 && $realtime >= clock_stop) begin
+        #(clock_restart - $realtime);
+        clock_stop = -1.0;
+      end else
+        #(period / 2.0);
     end
   end
 
@@ -103,7 +113,9 @@ module tb_cosim;
   end
 
   initial begin
-    #0.002;
+    #0.001 ready = 1'b0;
+    #0.001;
+    #(ready_rise_at - $realtime) ready = 1'b1;
     if (ready_low_at > 0.0) begin
       #(ready_low_at - $realtime) ready = 1'b0;
       #(ready_high_at - $realtime) ready = 1'b1;
