@@ -845,3 +845,90 @@ stage A's reset leaves them, and every latch low (the comparators' SR latches, t
 decision latches and the select flop). At tt, ss_cold, ss_hot, ff_hot and fs the strobe
 and control margins are within 0.01 ns of the runs before, and sf gives 1.81 and 8.92 ns
 (``signoff sim`` of the edges bench at each corner, commit f5e7055).
+
+Where the conversion bench's time goes
+--------------------------------------
+
+One tt conversion of commit e292966 with ``.option acct`` added to its deck (one of
+several runs on this machine's 8 cores, in a scratch folder on 2026-12-21) took 2451 s:
+97,780 time points of which 27,064 were rejected, 403,304 Newton iterations, 4,499
+equations, and 1,850 s (75 %) in loading the device models against 261 s factoring,
+67 s solving and 90 s in the truncation-error test. Binning the accepted time points by
+their place in the clock period gave 60 % in the 13 ns after each clock edge, 17 % at
+41 to 47 ns (the strobe's fall, which also precharges the comparators), 13 % between
+them and 9 % in the rest of the period. The time goes where the switches move, at every
+edge of a 2.5 us calibration and twelve conversions; no quiet stretch of the run is
+worth cutting.
+
+The same deck with the logic replaced by fixed sources (every output of the co-simulated
+logic recorded and played back as a piecewise-linear source, and ``set xtrtol=1`` to keep
+the truncation factor that the XSPICE device imposes) took 97,165 points, 400,614
+iterations and 2588 s. The co-simulation itself therefore costs under 1 % of the time
+points. Without any XSPICE device ngspice returns trtol to 7 and the replay ran in
+1038 s, but its decisions no longer followed the recorded ones.
+
+Each setting below was a scratch copy of the conversion deck with one option changed,
+judged by its calibration terms, its twelve codes and the r10 values against the
+unchanged deck at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - time points
+     - what changed
+   * - none (tt)
+     - 97,780
+     - reference
+   * - ``xtrtol=7``
+     - 30,105
+     - codes wrong by up to 256 LSB: stage A's DAC select changed 40 ns into an
+       amplify phase, at a comparator precharge
+   * - ``xtrtol=3``
+     - 51,709
+     - a_B moved by +1.77e-3
+   * - ``xtrtol=2``
+     - 66,573
+     - tt: terms identical, r10 moved by -5 to -24 mV; ss_cold: -0.78 V and +0.04 V
+       gave unquantized codes 256.4 and 544.5
+   * - ``chgtol=3e-14``
+     - 61,663
+     - tt: none that a row reads
+   * - ``chgtol=5e-14``
+     - 46,817
+     - tt: none; ss_cold: -0.47 V and -0.31 V gave codes 514 and 569; ff_hot: codes
+       moved by one LSB
+   * - ``chgtol=1e-13``
+     - not finished
+     - calibration broken (a_A = 0.25)
+   * - ``chgtol=2e-14``, ss_cold
+     - not counted
+     - codes within 0.25 LSB of the reference
+   * - ``xtrtol=3``, ``chgtol=3.33e-15``
+     - 73,133
+     - tt: none
+   * - ``xtrtol=2``, ``chgtol=1.5e-14``
+     - 56,748
+     - not judged
+   * - ``bypass=1``
+     - no fewer
+     - r10 up to 0.77 V off
+   * - ``method=gear``
+     - stopped
+     - much slower than the trapezoidal rule
+
+Slices of 5 us of the same deck with ``itl4=25``, ``abstol=1e-10``, a maximum step of
+20 ns, DAC-bridge edges of 0.4 ns, or the 210 extracted capacitors under 0.1 fF deleted
+each changed the run time by less than 6 %. Saving fewer vectors changes nothing that
+the solver does; the deck already saves only what the measures read.
+
+The settings that halve the time points change decisions at ss_cold or ff_hot, where the
+decision latches close on the strobe's falling edge, the same edge that precharges the
+comparators; a time step that straddles that edge moves a residue by millivolts. The
+bench keeps ngspice's default tolerances. What it does differently now serves the new
+rows and costs run time: the clock starts only on rising edge 12, once the bias
+generator's ``ready`` can have risen at every corner, and a power-down with a wake-up
+conversion follows the twelve codes. The mismatch samples, which read only the codes,
+end after the twelfth. The bar of half the run time of commit e292966 is missed; the
+side-by-side figures are in the datasheet's section on the conversion bench and the
+CI CPU time stays in ``signoff/pending`` with its best figure.

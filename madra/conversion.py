@@ -262,7 +262,9 @@ def deck(schedule, header, netlist, vdd, common_mode):
               "+ a_hi a_lo b_hi b_lo x_hi x_lo pd ready vdd 0 madra_adc", ""]
 
     if schedule.until is not None:
-        lines += [".save v(vsup)", ".option klu", f".tran 0.5n {schedule.end:.8g} 0 5n uic", ".end", ""]
+        # batch ngspice runs no deck without a measure or a print
+        lines += [".save v(ready)", f".meas tran ready_rise when v(ready)={vdd / 2:.4g} rise=1",
+                  ".option klu", f".tran 0.5n {schedule.end:.8g} 0 5n uic", ".end", ""]
         return "\n".join(lines)
 
     lines += ["* MEASUREMENTS",

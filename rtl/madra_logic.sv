@@ -387,10 +387,14 @@ module madra_logic (
       // stage A sampling, stage B force
       // Each control changes on the edge half a period away from the top-plate edge of the phase
       // it last served, and settles in the non-overlap gap before the phase it serves next.
+      // Idle holds both stages in an offset conversion's first step (the common mode sampled,
+      // the decision forced to 0). Left to pass residues back and forth, the idle stages can
+      // lock at a rail, and at ff_hot one sampling phase did not recover from it, which put
+      // 5e-3 into a_A.
       a_vin <= conversion_starts;
-      a_cal_off <= (next_step == A_OFF || next_step == OFFSET) && next_cycle == 3'd0;
+      a_cal_off <= ((next_step == A_OFF || next_step == OFFSET) && next_cycle == 3'd0) || next_step == IDLE;
       a_cal_err <= next_step == A_ERR && next_cycle == 3'd0;
-      b_force_en <= starts_in_b(step) && cycle == 3'd0;
+      b_force_en <= (starts_in_b(step) && cycle == 3'd0) || step == IDLE;
       b_force_val <= step == B_ERR && cycle == 3'd0;
 
       // tags
@@ -443,9 +447,9 @@ module madra_logic (
       ratio_error_b <= '0;
     end else begin
       // stage A force, stage B sampling
-      a_force_en <= starts_in_a(step) && step != RUN && cycle == 3'd0;
+      a_force_en <= (starts_in_a(step) && step != RUN && cycle == 3'd0) || step == IDLE;
       a_force_val <= step == A_ERR && cycle == 3'd0;
-      b_cal_off <= step == B_OFF && cycle == 3'd0;
+      b_cal_off <= (step == B_OFF && cycle == 3'd0) || step == IDLE;
       b_cal_err <= step == B_ERR && cycle == 3'd0;
       final_decision <= starts_in_a(step) && last_cycle;
 

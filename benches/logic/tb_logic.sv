@@ -590,8 +590,11 @@ module tb_logic;
       reset_logic();
       begin_calibration(1);
       repeat (12) @(negedge clk);
-      if (!cal_busy || calibration_starts != 0 || a_cal_off)
+      if (!cal_busy || calibration_starts != 0 || dut.step != 3'd0)
         fail("the calibration did not wait for ready");
+      // idle holds both stages at the common mode with their decisions forced to 0
+      if (!a_cal_off || !a_force_en || a_force_val || !b_cal_off || !b_force_en || b_force_val)
+        fail("idle does not hold the stages in an offset conversion's first step");
       #(0.3 * PERIOD) pd = 1'b0;
       @(posedge ready);
       finish_calibration(steady_edge($realtime));

@@ -61,6 +61,13 @@ module tb_start;
             ratio_error_b} === '0;
   endfunction
 
+  // Idle holds both stages in an offset conversion's first step once each edge domain has left
+  // reset, so those four outputs may be high there.
+  function automatic bit outputs_idle(input bit busy_allowed);
+    return {a_vin, a_cal_err, a_force_val, b_cal_err, b_force_val, final_decision, code, valid,
+            cal_busy && !busy_allowed, offset, ratio_error_a, ratio_error_b} === '0;
+  endfunction
+
   // EDGE TIMES
   function automatic real rise_after(input real t);
     return FIRST_RISE + ($floor((t - FIRST_RISE) / PERIOD) + 1.0) * PERIOD;
@@ -97,7 +104,7 @@ module tb_start;
       if (dut.rise_reset_sync == 2'b10 || dut.fall_reset_sync == 2'b10)
         fail($sformatf("reset synchroniser out of order at %0t", $realtime));
       if (clk && dut.step == IDLE && (cal_busy && dut.ready_steady || dut.rep != 0 || dut.cycle != 0
-                                      || !outputs_zero(1'b1)))
+                                      || !outputs_idle(1'b1)))
         fail($sformatf("idle logic not cleared at %0t", $realtime));
       if (clk && dut.step != IDLE && dut.step != RUN && (!cal_busy || dut.average_log2 != k))
         fail($sformatf("step %0d with cal_busy %b and %0d averages at %0t", dut.step, cal_busy,
