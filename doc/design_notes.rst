@@ -932,3 +932,32 @@ conversion follows the twelve codes. The mismatch samples, which read only the c
 end after the twelfth. The bar of half the run time of commit e292966 is missed; the
 side-by-side figures are in the datasheet's section on the conversion bench and the
 CI CPU time stays in ``signoff/pending`` with its best figure.
+
+Idle stages at a rail before the calibration
+--------------------------------------------
+
+With the clock started before the calibration (the conversion bench now starts it on
+rising edge 12 and calibrates from edge 18), the ff_hot conversion calibrated a_A =
+-5.55e-3 against -6.1e-4 at tt, and its unquantized error rose from 0.085 to 0.79 LSB
+(``signoff sim signoff/madra.toml conversion --corner ff_hot --samples 0`` on commit
+77626d2). With the stage outputs and residues saved, the idle logic was seen passing
+residues between the stages with every control low: stage A's output ran to a rail, and
+the first offset conversion's residue read -5.2 mV where the run of commit e292966,
+whose calibration starts two edges after reset, read -1.4 mV. The offset conversion no
+longer started from the state that reset leaves, and a_A took the difference. Why one
+sampling phase does not clear it was not examined.
+
+The logic now holds both stages in an offset conversion's first step while idle: the
+common mode sampled and the decision forced to 0. The same ff_hot run then calibrated
+a_A = -6.1e-4, a_B = -6.7e-4 and an offset of -1.00 LSB (commit 5b1685b, same command).
+The logic bench and tb_start check that idle holds these four controls high.
+
+A probe run that ran nothing
+----------------------------
+
+A conversion whose clock starts before ``ready`` (the slow-ramp record) first runs the
+deck up to the calibration to find the edge it starts on. ``make slow-ramp-record``
+stopped at once: ngspice answered "incomplete or empty netlist or no .plot, .print, or
+.fourier lines in batch mode; no simulations run!" (build/records/slow-ramp, commit
+77626d2), since that deck saved one vector and measured nothing. It now measures
+``ready``'s rise, which it saves, and ngspice runs it.

@@ -388,9 +388,9 @@ module madra_logic (
       // Each control changes on the edge half a period away from the top-plate edge of the phase
       // it last served, and settles in the non-overlap gap before the phase it serves next.
       // Idle holds both stages in an offset conversion's first step (the common mode sampled,
-      // the decision forced to 0). Left to pass residues back and forth, the idle stages can
-      // lock at a rail, and at ff_hot one sampling phase did not recover from it, which put
-      // 5e-3 into a_A.
+      // the decision forced to 0). Idle stages left to pass residues back and forth ran to a
+      // rail at ff_hot, and the first offset conversion after it read -5.2 mV where one from
+      // reset read -1.4 mV, which moved a_A by 5e-3.
       a_vin <= conversion_starts;
       a_cal_off <= ((next_step == A_OFF || next_step == OFFSET) && next_cycle == 3'd0) || next_step == IDLE;
       a_cal_err <= next_step == A_ERR && next_cycle == 3'd0;
