@@ -113,6 +113,12 @@ leaves idle on the first rising edge from edge 2 on that finds ``ready`` steady
 
 With ``ready`` steady before edge 2, C is edge 2 and the counts above hold unchanged.
 
+While the logic is idle (after reset, and while the calibration waits for ``ready``), it
+holds both stages in an offset conversion's first step: each samples vcm and its first
+decision is forced to 0. A clock that runs before the calibration therefore leaves the
+stages where reset leaves them ("Design notes", section "Idle stages at a rail before
+the calibration").
+
 Real-number model
 -----------------
 
@@ -446,10 +452,10 @@ method, and changed the following.
 Results
 -------
 
-From the fresh-clone CI run of commit 8d33bcf (2026-12-21), in which both
-configurations ended SIGNOFF PASS. Core means the extracted stage core with schematic
-neighbours; model means the real-number model with parameters from block simulations
-of the same corner.
+From the fresh-clone CI run of commit 3cd71b1 (2026-12-21), in which all three
+configurations ended SIGNOFF PASS. Core means the extracted stage core with the
+extracted bias generator and schematic neighbours; model means the real-number model
+with parameters from block simulations of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -472,7 +478,7 @@ of the same corner.
    * - SNDR with noise, full-scale sine (stretch)
      - model
      - 60.1 dB
-     - 59.6 dB at ff_hot
+     - 59.5 dB at ff_hot
      - 58 dB
    * - model against transistor codes, twelve inputs
      - model and core
@@ -482,38 +488,53 @@ of the same corner.
    * - twelve DC inputs from their best line (unquantized)
      - core
      - 0.34 (0.14) LSB
-     - 0.47 LSB at ff_hot (0.09) and in each tt mismatch sample (0.10 to 0.11)
+     - 0.47 LSB at ff_hot (0.09) and in two tt mismatch samples (0.09)
      - 2 LSB at tt, 4 LSB
    * - power from 1.8 V with the logic
      - core, routed logic
      - 1.48 mW
-     - 2.27 mW at ff_hot
+     - 2.28 mW at ff_hot
      - 3.5 mW at tt
+   * - standby current, pd high and clock stopped
+     - core, extracted bias
+     - 1.89 uA
+     - 7.33 uA at ff_hot
+     - 10 uA
+   * - first code after a wake-up, from the twelve inputs' line
+     - core
+     - 0.09 LSB
+     - 0.11 LSB at ss_hot
+     - 2 LSB
    * - residue settling to 0.05 %
      - core
      - 70.9 ns
-     - 102.0 ns at ss_cold
+     - 101.9 ns at ss_cold
      - 140 ns
    * - phase margin, amplify and sampling phase
      - core
      - 92.1 and 76.0 deg
-     - 91.2 and 70.1 deg at ss_cold
+     - 91.0 and 70.1 deg at ss_cold
      - 60 deg
    * - common-mode overshoot, amplify and sampling phase
      - core
      - 1.6 and 2.0 %
      - 1.9 and 2.3 % at ff_hot
      - 5 %
-   * - input-referred noise (.noise estimate with kT/C)
+   * - input-referred noise (.noise estimate, sampled term at least kT/C)
      - core
      - 0.19 LSB
      - 0.23 LSB at ff_hot
      - 0.3 LSB
    * - bias start-up
-     - schematic
-     - 8.5 us
-     - 8.9 us at ss_cold
+     - extracted bias
+     - 8.39 us
+     - 8.95 us at ss_cold
      - 15 us
+   * - ready after the currents settle, least of both ramps; after a wake-up
+     - extracted bias
+     - 2.40 us; 1.29 us
+     - 1.55 us; 0.91 us at ff_hot
+     - 0 us
    * - comparator trip point, mean and three sigma over 8 samples
      - schematic
      - 36.2 mV
@@ -526,7 +547,7 @@ of the same corner.
      - 1 ns
    * - routed logic: violations, setup and hold slack with 5 % derate
      - flow
-     - 0, 1.59 ns, 0.12 ns
+     - 0, 1.55 ns, 0.14 ns
      - the flow's ss 1.60 V 100 C and ff 1.95 V -40 C
      - 0, 0 ns, 0 ns
 
@@ -542,9 +563,77 @@ logic's self-checking bench and reset test found no failure and no unknown outpu
 .. image:: plots/spectrum.png
    :width: 70%
 
-The plots are made by ``make plots`` from that run's folders: the twelve inputs at each
-corner, the worst DNL and INL over the corners (each from the run that gave it), and
-the model's spectrum with noise at ff_hot, where its SNDR is lowest.
+The plots are made by ``make plots`` from the folders of the CI run of commit 8d33bcf
+and were not redrawn from the run above: the twelve inputs at each corner, the worst DNL
+and INL over the corners (each from the run that gave it), and the model's spectrum
+with noise at ff_hot, where its SNDR is lowest. Between the two runs the conversion rows
+differ only in ff_hot's unquantized error (0.090 against 0.085 LSB), INL and DNL not at
+all, and the SNDR by up to 0.2 dB (59.46 against 59.65 dB at ff_hot; not traced).
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each corner's conversion run raises ``pd`` a quarter period after the twelfth code,
+stops the clock low for 13 periods, lowers ``pd`` 8 periods before the clock starts
+again, and converts 0.30 V in the second conversion slot after the restart. The
+standby current is the supply's average over the microsecond before ``pd`` falls (the
+bench's reference sources are outside it). From the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - limit
+   * - standby current of the analog blocks
+     - 1.89 uA
+     - 1.34 uA
+     - 2.07 uA
+     - 7.33 uA
+     - 10 uA
+   * - current from the vrefp source meanwhile (the ladder)
+     - 5.92 uA
+     - 5.52 uA
+     - 5.20 uA
+     - 6.50 uA
+     -
+   * - ``ready`` rises after ``pd`` falls
+     - 1.71 us
+     - 2.41 us
+     - 2.16 us
+     - 1.23 us
+     -
+   * - first valid code after ``pd`` falls
+     - 8.8 us
+     - 8.8 us
+     - 8.8 us
+     - 8.8 us
+     -
+   * - that code (0.30 V), from the twelve inputs' line
+     - 0.090 LSB
+     - 0.049 LSB
+     - 0.111 LSB
+     - 0.007 LSB
+     - 2 LSB
+   * - calibrations after the wake-up
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The first valid code comes 8.8 us after ``pd`` falls at every corner because the bench
+starts the clock 3.2 us after ``pd`` falls and the code of the second conversion slot
+after that is the first one valid. With the clock running through the power-down, the
+Timing section gives the time: ``ready``'s rise, six to seven periods until it is
+steady, up to four more until the next conversion slot, and six periods to that
+conversion's code, 6.0 to 9.2 us after ``pd`` falls at these corners (computed, not
+simulated). The routed logic leaks
+25.3 uA at the flow's ff 1.95 V 100 C corner with its clock stopped (flow bench), more
+than the analog blocks at any corner; the logic stays powered through ``pd``.
 
 Drawn stage core
 ----------------
@@ -721,8 +810,12 @@ loop, and a conversion of over-range inputs (+-0.85 to +-0.95 V, each followed b
 in-range input) at every crossing. At the two skews the short benches ran one at a time
 with ``signoff sim build/records/crossings.toml BENCH --corner sf_cold --samples 0`` (and
 ``fs_hot``) on commit 8ace18a, and the edges bench of commit f5e7055 ran on a scratch
-configuration with the same two corners. Their conversions have not run yet, so the
-converter table leaves them open.
+configuration with the same two corners. Their conversions ran on commit 5b1685b with
+``signoff sim build/records/crossings.toml conversion --corner sf_cold,fs_hot --samples 0
+-j 2`` (the configuration written by ``python3 -m madra.records``), and the over-range
+conversion at sf_cold with ``signoff sim build/records/crossings.toml conversion_overrange
+--corner sf_cold --samples 0``. The over-range conversion has not run at the other
+crossings.
 
 .. list-table:: The stage core (extracted) and its neighbours
    :header-rows: 1
@@ -844,23 +937,30 @@ converter table leaves them open.
      - -4.6, +4.4 mV
      - 1.47 mW
    * - sf, 1.71 V, -40 C, passives high
-     - not run yet
-     - not run yet
+     - 0.42 (0.155) LSB
+     - 0
      - 1.81, 8.92 ns
      - +5.3, -5.4 mV
-     - not run yet
+     - 0.94 mW
    * - fs, 1.71 V, 85 C, passives low
-     - not run yet
-     - not run yet
+     - 0.34 (0.127) LSB
+     - 0
      - 1.62, 8.51 ns
      - -1.7, +1.6 mV
-     - not run yet
+     - 2.07 mW
    * - limit
      - 4 LSB
      - 0
      - 1 ns each
      - 
      - 
+
+The same two runs gave a standby current of 1.29 and 4.87 uA and a first code after the
+wake-up 0.11 and 0.06 LSB from the twelve inputs' line, with no recalibration. At sf_cold
+the over-range inputs of -0.95, -0.90 and -0.85 V gave code 0 and those of +0.85, +0.90
+and +0.95 V code 1023, every one with all eleven decisions at the same end, and the six
+in-range inputs between them converted 0.23 LSB from their best line (0.11 unquantized)
+with no final decision against r10.
 
 The tightest figures are the sampling-phase phase margin with slow transistors and
 low passives (64.2 deg, against 70.3 deg at ss_cold) and the strobe margin fast and
@@ -884,3 +984,45 @@ of the conversion bench, on the netlists of commit c351634:
   command ended in an error because its configuration still carried the agreement
   row, which no bench can measure until the model exists; the records leave the rows
   of signoff/pending out since.
+
+Slow supply ramp
+----------------
+
+``make slow-ramp-record`` (``python3 -m madra.records slow-ramp -j 2``) runs the
+conversion bench at ss_cold with the clock running from its first edge, ``rst_n``
+released at 1 us and ``cal_start`` high from 0.5 us, once on the start-up bench's 10 us
+supply ramp and once on a 1 us ramp. Each run first simulates up to the calibration to
+find the edge on which it starts, since the clock now runs before ``ready`` rises. On
+commit 5b1685b (build/records/slow-ramp.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 10 us ramp
+     - 1 us ramp
+   * - ``ready`` rises (from the ramp's start)
+     - 13.77 us
+     - 5.01 us
+   * - calibration leaves idle on rising edge
+     - 41
+     - 19
+   * - a_A, a_B
+     - -5.49e-4, -5.49e-4
+     - -5.49e-4, -5.49e-4
+   * - converter offset
+     - -0.2504 LSB
+     - -0.2504 LSB
+   * - twelve inputs from their line (unquantized)
+     - 0.337 (0.151) LSB
+     - 0.337 (0.151) LSB
+   * - final decisions against r10
+     - 0
+     - 0
+
+The twelve codes are the same on both ramps (12, 63, 114, 210, 313, 428, 537, 652, 761,
+915, 966 and 1004 for -0.78 to +0.77 V). Before the logic waited for ``ready``, the same
+10 us case calibrated a_A = -1.499 and converted -0.78 V to code 43 ("Design review of
+the MADRA plan", section "Review of the second landing", case M1). The bench's
+``ready_clock_margin_us`` reads negative in these runs because their clock runs from
+the start by design; it is a margin of the CI bench's schedule only.

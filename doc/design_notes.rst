@@ -929,9 +929,18 @@ bench keeps ngspice's default tolerances. What it does differently now serves th
 rows and costs run time: the clock starts only on rising edge 12, once the bias
 generator's ``ready`` can have risen at every corner, and a power-down with a wake-up
 conversion follows the twelve codes. The mismatch samples, which read only the codes,
-end after the twelfth. The bar of half the run time of commit e292966 is missed; the
-side-by-side figures are in the datasheet's section on the conversion bench and the
-CI CPU time stays in ``signoff/pending`` with its best figure.
+end after the twelfth.
+
+The tt decks of commit e292966 and of commit 5b1685b, each run by ngspice alone
+(``ngspice -b conversion.sp`` in a copy of the bench's run folder, one thread each)
+side by side on this machine while eight other conversions ran on its 8 cores, took
+3490 s and 4310 s of CPU for 41.4 us and 57.2 us of simulated time. The bar of half
+the run time of commit e292966 is missed: the new bench costs 1.23 times as much, or
+0.89 times as much per simulated microsecond. Three attempts are recorded above: the
+tolerances and step controls (rejected, since they change decisions), the
+co-simulation, bridges, saved vectors and small parasitics (under 6 % each), and the
+bench's schedule (the mismatch samples end after the twelfth code). CI's CPU time
+stays in ``signoff/pending`` with its best figure.
 
 Idle stages at a rail before the calibration
 --------------------------------------------
@@ -961,3 +970,12 @@ stopped at once: ngspice answered "incomplete or empty netlist or no .plot, .pri
 .fourier lines in batch mode; no simulations run!" (build/records/slow-ramp, commit
 77626d2), since that deck saved one vector and measured nothing. It now measures
 ``ready``'s rise, which it saves, and ngspice runs it.
+
+Two benches that simulated the bias generator's schematic
+---------------------------------------------------------
+
+The settling and loop benches instantiate madra_bias, as the converter does, but their
+cell lists named only madra_mdac, so signoff gave them the generator's schematic
+without a note, while every bench that listed it simulated the extraction. Both now
+list it. The tt settling time stayed 70.917 ns (``signoff sim signoff/madra.toml
+settling --corner tt --samples 0`` on the tree of commit 3cd71b1).

@@ -6,7 +6,9 @@ against the specification and the locked limits; nothing was simulated in the re
 A second reading of the plan added the cases S1 to S5. A review of the first landed
 converter (its netlists, benches, logic and measurement code, a CI rerun and further
 conversion runs) added the cases L1 to L9, and we added one row of our own (P1) for a
-figure of the plan's review that our benches contradict. The table keeps each finding,
+figure of the plan's review that our benches contradict. A review of the second landing
+(a CI rerun, the netlists, layout and benches, and conversion runs at other inputs,
+skews and ramps) added the cases M1 to M7. The table keeps each finding,
 its severity, what was done about it and the test or run that covers it now. Where
 the cover is still missing, the finding stands in ``signoff/pending``.
 
@@ -250,4 +252,81 @@ fault from the benches.
        converter with its reason.
      - doc/datasheet.rst; the timing figures are those that tests/rtl/tb_start.sv
        and the logic bench check.
-
+   * - M1
+     - Calibration could run before the bias generator had started: on a 10 us
+       supply ramp with rst_n released at 1 us and cal_start high, ss_cold
+       calibrated a_A = -1.499 and converted -0.78 V to code 43.
+     - high
+     - madra_bias gives ``ready`` (start-up sense through hysteresis, a supply
+       check) and takes ``pd``; the logic takes ``ready`` through its synchronisers,
+       holds a ``cal_start`` until ``ready`` has been steady for four edges, restarts
+       a calibration that ``ready`` falls in, and flags no code converted while it was
+       low. The calibration terms survive ``pd``.
+     - startup bench rows ready_after_settled, ready_no_chatter,
+       ready_in_power_down and ready_after_wake at every corner on both ramps; the
+       conversion bench rows standby, wake_conversion and wake_recalibration; the
+       logic bench cases ready_late, pd_in_conversion and pd_in_calibration;
+       tb_start's ready group; ``make slow-ramp-record`` (commit 5b1685b: the
+       10 us ramp calibrates a_A = a_B = -5.49e-4 and an offset of -0.2504 LSB and
+       gives the same twelve codes as the 1 us ramp).
+   * - M2
+     - ``make sim`` on a fresh clone stopped at once for want of the extracted core
+       and would have run three mismatch samples too.
+     - medium
+     - ``make sim`` depends on ``make build`` and runs one tt conversion with
+       ``--samples 0``, then prints its codes.
+     - ``make sim`` on a fresh clone of commit 5b1685b with an empty HOME: it built
+       the logic, the flow, both layouts and their extractions, ran the tt
+       conversion and printed its twelve codes (6548 s of wall time, most of it the
+       flow and the conversion).
+   * - M3
+     - The seven whole-converter transients were two thirds of CI's CPU and close to
+       their 45-minute time-out.
+     - medium
+     - Measured (design notes, "Where the conversion bench's time goes"): the time
+       is in model loading at the switching edges, the co-simulation costs under 1 %,
+       and every tolerance that halves the time points changes decisions at ss_cold
+       or ff_hot. Tolerances stay at ngspice's defaults; the mismatch samples end
+       after the twelfth code; the time-out leaves twice the run time. Not fixed:
+       the bench now also waits for ``ready`` and converts after a power-down, and
+       runs longer than before.
+     - The CI CPU time that ``.ci/run`` prints (550.4 min for the fresh-clone run of
+       commit 3cd71b1, its first 35 minutes beside other runs); the tt decks of
+       commits e292966 and 5b1685b run side by side with ngspice alone took 3490 and
+       4310 s of CPU.
+       ``ci_cpu_time`` stays in ``signoff/pending``.
+   * - M4
+     - The sampled-noise term could fall below kT/C (0.83 of it for a 24/0.35 LVT
+       gate into 1 pF).
+     - low
+     - The noise bench takes the larger of the simulated sampled term and kT/C and
+       prints their ratio.
+     - noise row; ``tests/test_noise.py``. In the CI run of commit 3cd71b1 the
+       sampled term was 1.9 to 2.4 times kT/C at the four corners, so the floor did
+       not bind there.
+   * - M5
+     - The records left out the process skews and over-range inputs on transistors,
+       and the edges bench found no operating point at sf.
+     - medium
+     - ``make crossings`` runs sf and fs and a conversion of over-range inputs. The
+       edges bench holds stage A's floating nodes at vcm and every latch low for its
+       operating point only (design notes, "Edge bench without an operating point at
+       sf").
+     - ``make crossings``; the datasheet's section "Crossings of the specification's
+       ranges" (conversions at sf and fs and the over-range conversion at sf on
+       commit 5b1685b, every code within 0.42 LSB of its line and no final decision
+       against r10; the edges bench at sf gives 1.81 and 8.92 ns).
+   * - M6
+     - A comment on ``insel``'s timing, the datasheet's source of the model's Vref
+       and its claim of symmetric summing-node routing were wrong, and the
+       linearity bench left out end codes without a bound.
+     - low
+     - Each corrected; the linearity bench prints the codes short of 0 and 1023
+       and the row code_range bounds them at one.
+     - code_range row; this table.
+   * - M7
+     - The model's offset differs from the transistors' by a quarter to a half LSB
+       at tt.
+     - low
+     - Open: goes with the next change to the model.
+     - ``signoff/pending``.
