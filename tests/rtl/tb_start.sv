@@ -61,8 +61,7 @@ module tb_start;
             ratio_error_b} === '0;
   endfunction
 
-  // Idle holds both stages in an offset conversion's first step once each edge domain has left
-  // reset, so those four outputs may be high there.
+  // In idle the four controls that hold the stages are checked on their own edges below.
   function automatic bit outputs_idle(input bit busy_allowed);
     return {a_vin, a_cal_err, a_force_val, b_cal_err, b_force_val, final_decision, code, valid,
             cal_busy && !busy_allowed, offset, ratio_error_a, ratio_error_b} === '0;
@@ -115,6 +114,31 @@ module tb_start;
       if (dut.step != IDLE && !dut.fall_rst_n)
         fail($sformatf("falling-edge logic still in reset at step %0d at %0t", dut.step, $realtime));
     end
+  end
+
+  // Idle holds both stages in an offset conversion's first step: each edge domain that was out
+  // of reset before its edge sets its two controls high from the step they follow.
+  logic [2:0] step_before_rise;
+  bit         rise_live, fall_live;
+
+  always @(posedge clk) begin
+    step_before_rise = dut.step;
+    rise_live = dut.rise_rst_n;
+    #0.001;
+    if (watching && rise_live && dut.rise_rst_n) begin
+      if (dut.step == IDLE && !a_cal_off)
+        fail($sformatf("a_cal_off low in idle at %0t", $realtime));
+      if (step_before_rise == IDLE && (!b_force_en || b_force_val))
+        fail($sformatf("stage B's decision not forced to 0 in idle at %0t", $realtime));
+    end
+  end
+
+  always @(negedge clk) begin
+    fall_live = dut.fall_rst_n;
+    #0.001;
+    if (watching && fall_live && dut.fall_rst_n && dut.step == IDLE
+        && (!a_force_en || a_force_val || !b_cal_off))
+      fail($sformatf("idle controls of the falling edge not set at %0t", $realtime));
   end
 
   always @(rst_n) begin
