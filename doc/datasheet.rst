@@ -812,7 +812,8 @@ with ``signoff sim build/records/crossings.toml BENCH --corner sf_cold --samples
 ``fs_hot``) on commit 8ace18a, and the edges bench of commit f5e7055 ran on a scratch
 configuration with the same two corners. Their conversions ran on commit 5b1685b with
 ``signoff sim build/records/crossings.toml conversion --corner sf_cold,fs_hot --samples 0
--j 2`` (the configuration written by ``python3 -m madra.records``), and the over-range
+-j 2`` (the configuration that ``make crossings`` writes, made by madra.records'
+own function without running the record's other benches), and the over-range
 conversion at sf_cold with ``signoff sim build/records/crossings.toml conversion_overrange
 --corner sf_cold --samples 0``. The over-range conversion has not run at the other
 crossings.

@@ -857,7 +857,7 @@ equations, and 1,850 s (75 %) in loading the device models against 261 s factori
 their place in the clock period gave 60 % in the 13 ns after each clock edge, 17 % at
 41 to 47 ns (the strobe's fall, which also precharges the comparators), 13 % between
 them and 9 % in the rest of the period. The time goes where the switches move, at every
-edge of a 2.5 us calibration and twelve conversions; no quiet stretch of the run is
+edge of a 14 us calibration and twelve conversions; no quiet stretch of the run is
 worth cutting.
 
 The same deck with the logic replaced by fixed sources (every output of the co-simulated
@@ -867,7 +867,7 @@ iterations and 2588 s. The co-simulation itself therefore costs under 1 % of the
 points. Without any XSPICE device ngspice returns trtol to 7 and the replay ran in
 1038 s, but its decisions no longer followed the recorded ones.
 
-Each setting below was a scratch copy of the conversion deck with one option changed,
+Each setting below was a scratch copy of the conversion deck with one or two options changed,
 judged by its calibration terms, its twelve codes and the r10 values against the
 unchanged deck at the same corner:
 
@@ -899,7 +899,7 @@ unchanged deck at the same corner:
      - tt: none; ss_cold: -0.47 V and -0.31 V gave codes 514 and 569; ff_hot: codes
        moved by one LSB
    * - ``chgtol=1e-13``
-     - not finished
+     - not counted
      - calibration broken (a_A = 0.25)
    * - ``chgtol=2e-14``, ss_cold
      - not counted
@@ -924,8 +924,9 @@ the solver does; the deck already saves only what the measures read.
 
 The settings that halve the time points change decisions at ss_cold or ff_hot, where the
 decision latches close on the strobe's falling edge, the same edge that precharges the
-comparators; a time step that straddles that edge moves a residue by millivolts. The
-bench keeps ngspice's default tolerances. What it does differently now serves the new
+comparators. With ``xtrtol=7`` the saved waveforms showed stage A's DAC select changing
+at a comparator precharge; how the looser settings move the decisions at ss_cold was
+not examined. The bench keeps ngspice's default tolerances. What it does differently now serves the new
 rows and costs run time: the clock starts only on rising edge 12, once the bias
 generator's ``ready`` can have risen at every corner, and a power-down with a wake-up
 conversion follows the twelve codes. The mismatch samples, which read only the codes,
@@ -933,7 +934,8 @@ end after the twelfth.
 
 The tt decks of commit e292966 and of commit 5b1685b, each run by ngspice alone
 (``ngspice -b conversion.sp`` in a copy of the bench's run folder, one thread each)
-side by side on this machine while eight other conversions ran on its 8 cores, took
+side by side on this machine, which other conversion runs and, for the last half hour,
+the CI run of commit 3cd71b1 shared, took
 3490 s and 4310 s of CPU for 41.4 us and 57.2 us of simulated time. The bar of half
 the run time of commit e292966 is missed: the new bench costs 1.23 times as much, or
 0.89 times as much per simulated microsecond. Three attempts are recorded above: the

@@ -261,7 +261,9 @@ fault from the benches.
        check) and takes ``pd``; the logic takes ``ready`` through its synchronisers,
        holds a ``cal_start`` until ``ready`` has been steady for four edges, restarts
        a calibration that ``ready`` falls in, and flags no code converted while it was
-       low. The calibration terms survive ``pd``.
+       low. The calibration terms survive ``pd``. Since the clock may now run before
+       the calibration, idle holds both stages in an offset conversion's first step
+       (design notes, "Idle stages at a rail before the calibration").
      - startup bench rows ready_after_settled, ready_no_chatter,
        ready_in_power_down and ready_after_wake at every corner on both ramps; the
        conversion bench rows standby, wake_conversion and wake_recalibration; the
@@ -314,8 +316,8 @@ fault from the benches.
        sf").
      - ``make crossings``; the datasheet's section "Crossings of the specification's
        ranges" (conversions at sf and fs and the over-range conversion at sf on
-       commit 5b1685b, every code within 0.42 LSB of its line and no final decision
-       against r10; the edges bench at sf gives 1.81 and 8.92 ns).
+       commit 5b1685b: the in-range codes within 0.42 LSB of their line, the
+       over-range inputs at 0 and 1023, and no final decision against r10; the edges bench at sf gives 1.81 and 8.92 ns).
    * - M6
      - A comment on ``insel``'s timing, the datasheet's source of the model's Vref
        and its claim of symmetric summing-node routing were wrong, and the

@@ -17,10 +17,10 @@ and a start-up row). The bias generator has a power-down input ``pd`` and a ``re
 output that the logic waits for before it calibrates; the calibration is kept through a
 power-down, so the converter converts again after a wake-up without recalibrating.
 Every bench that simulates either drawn block uses its extracted netlist; the other
-blocks (comparators, ladder, clock generator and the stage glue) are schematics. A real-number SystemVerilog model of the
-two stages, with parameters simulated at the same corner, runs behind the same logic
-for the INL, DNL and SNDR figures, and the logic goes through the kit's stock
-OpenROAD flow.
+blocks (comparators, ladder, clock generator and the stage glue) are schematics. A
+real-number SystemVerilog model of the two stages, with parameters simulated at the
+same corner, runs behind the same logic for the INL, DNL and SNDR figures, and the
+logic goes through the kit's stock OpenROAD flow.
 
 ![The drawn stage core](doc/plots/madra_mdac_layout.png)
 
@@ -77,8 +77,8 @@ input, and only then opens the bottom plates and the feedback of the amplifying 
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit
 3cd71b1 with an empty HOME, on 2026-12-21; for its first 35 minutes it shared the
-machine with up to nine conversion runs outside CI, and then ran alone. `signoff run signoff/madra.toml` ended **SIGNOFF PASS** (37 of 37
-spec items, 3 of 3 planted faults), `signoff run signoff/madra_mdac.toml` ended
+machine with up to eight conversion runs outside CI, and then ran alone. `signoff run
+signoff/madra.toml` ended **SIGNOFF PASS** (37 of 37 spec items, 3 of 3 planted faults), `signoff run signoff/madra_mdac.toml` ended
 **SIGNOFF PASS** (DRC, LVS, extraction, the residue row and the layout fault) and
 `signoff run signoff/madra_bias.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction,
 the start-up row and its faults). The run took 5538 s of wall time on this machine's
