@@ -85,7 +85,11 @@ the start-up row and its faults). The run took 5538 s of wall time on this machi
 8 cores and 550.4 min of CPU, over the 150 minutes aimed at (listed in
 signoff/pending). Only SIGNOFF PASS is signed off. The clone sat outside the folder
 that holds the locked limits, so its lock check read N/A; `signoff lock` in the
-working tree printed LOCK PASS. Mismatch samples use signoff's fixed seeds.
+working tree printed LOCK PASS. Mismatch samples use signoff's fixed seeds. The
+commits after it change the documents and one test, tests/rtl/tb_start.sv, which now
+checks that idle sets the four controls that hold the stages; `python3 -m pytest -q
+tests` passed with it (377 tests) on commit 92c8045, and no fresh-clone CI run has been
+made since.
 
 The stage core and the bias generator are simulated from their extracted netlists in
 every bench that lists them (the core in settling, loop, noise, edges, conversion and
