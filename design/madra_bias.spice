@@ -74,13 +74,16 @@ XCD delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
 * XMTP at 2/0.5 um against I/16 in XMTN gives way within a few tens of mV of its threshold.
 XMTP counting delay vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN counting vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* Once ready is high a second I/16 holds counting low, so the edge is regenerative and cannot chatter.
+* Once ready is high a second I/16 holds counting low, so the edge is regenerative. On a 1 ms
+* supply ramp ready can still fall once before vdd reaches its range.
 XMTH held vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMTS counting ready held vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SUPPLY SLOPE
 * The current through XCR while vdd rises, four times over, drains delay faster than XMCH fills it,
-* so the count waits for the end of the ramp. The output current keeps rising with vdd until then.
+* so the count waits for the end of ramps of 10 us or less. That current scales with the slope, so
+* on slower ramps the count can end before vdd is in range. The output current keeps rising with vdd
+* while it ramps.
 XCR vdd slope sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
 XMSD slope slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSM drained slope vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94

@@ -97,10 +97,12 @@ the first normal conversion samples on edge 3 + 35 2^k and its code is valid on 
 9 + 35 2^k (edges 38 and 44 for k = 0).
 
 The calibration also waits for ``ready`` from the bias generator, which rises once the
-generator's current is near its final value and falls at once when the generator is
-powered down. The logic synchronises it with two flops that are cleared while it is low,
-and calls it steady once it has been high for four more rising edges, so the seventh
-rising edge after ``ready`` rises is the first that finds it steady. The calibration
+generator's current is near its final value on supply ramps of 10 us or less and falls
+at once when the generator is powered down. On a 1 ms supply ramp ``ready`` can rise,
+fall and rise again below 1.71 V (Electrical conditions, power-up). The logic
+synchronises it with two flops that are cleared while it is low, and calls it steady
+once it has been high for four more rising edges, so the seventh rising edge after
+``ready`` rises is the first that finds it steady. The calibration
 leaves idle on the first rising edge from edge 2 on that finds ``ready`` steady
 (edge C), and every later count moves with it:
 
@@ -207,7 +209,9 @@ Pins of madra_adc
      - power-down, high stops the bias generator and every op-amp current
    * - ready
      - out (logic)
-     - high once the bias currents have settled after power-up or power-down, low while pd is high
+     - high once the bias currents have settled after a wake-up or a supply ramp of 10 us
+       or less, low while pd is high; on a 1 ms supply ramp it can rise, fall and rise
+       again below 1.71 V
    * - vdd, vss
      - supply
      - 1.8 V (1.71 to 1.89 V)
@@ -251,7 +255,8 @@ decision inputs connect one to one to the converter's pins.
      - 1
      - the bias generator has started, asynchronous; the calibration waits for it, a code
        is flagged only if it stayed steady through its conversion, and the calibration
-       results are kept while it is low
+       results are kept while it is low. It marks settled currents on supply ramps of
+       10 us or less; on a 1 ms supply ramp it can rise, fall and rise again below 1.71 V
      - ready
    * - a_hi, a_lo, b_hi, b_lo, x_hi, x_lo
      - in
@@ -337,9 +342,13 @@ them were not simulated.
        and the capacitors draw charge on every phase edge
    * - clock clk
      - 2.5 MHz, 50 % duty, 0.5 ns edges, from 50 ohm; no other duty was simulated
+   * - power-up
+     - rst_n must stay low until vdd is within 1.71 to 1.89 V. ready does not show that
+       vdd is in range. On a 1 ms supply ramp it rises below 1.71 V, and a calibration
+       started then fails
    * - logic pins
-     - rst_n, cal_start and ready may change at any time; avg_log2 must be steady while
-       cal_start rises
+     - rst_n, cal_start and ready may change at any time once vdd is within its range;
+       avg_log2 must be steady while cal_start rises
    * - power-down
      - the logic stays powered while the bias generator is powered down, and the clock
        may be stopped in that time
@@ -1022,8 +1031,10 @@ commit 5b1685b (build/records/slow-ramp.md):
      - 0
 
 The twelve codes are the same on both ramps (12, 63, 114, 210, 313, 428, 537, 652, 761,
-915, 966 and 1004 for -0.78 to +0.77 V). Before the logic waited for ``ready``, the same
-10 us case calibrated a_A = -1.499 and converted -0.78 V to code 43 ("Design review of
-the MADRA plan", section "Review of the second landing", case M1). The bench's
-``ready_clock_margin_us`` reads negative in these runs because their clock runs from
-the start by design; it is a margin of the CI bench's schedule only.
+915, 966 and 1004 for -0.78 to +0.77 V). On a 1 ms ramp with ``rst_n`` released this
+early, ``ready`` rises below 1.71 V and the calibration runs there and fails, so
+``rst_n`` is held low until vdd is within its range. Before the logic waited for
+``ready``, the same 10 us case calibrated a_A = -1.499 and converted -0.78 V to code 43
+("Design review of the MADRA plan", section "Review of the second landing", case M1).
+The bench's ``ready_clock_margin_us`` reads negative in these runs because their clock
+runs from the start by design; it is a margin of the CI bench's schedule only.

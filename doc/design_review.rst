@@ -263,7 +263,10 @@ fault from the benches.
        a calibration that ``ready`` falls in, and flags no code converted while it was
        low. The calibration terms survive ``pd``. Since the clock may now run before
        the calibration, idle holds both stages in an offset conversion's first step
-       (design notes, "Idle stages at a rail before the calibration").
+       (design notes, "Idle stages at a rail before the calibration"). A
+       calibration on a 1 ms supply ramp still fails unless rst_n is held low until
+       vdd is within 1.71 to 1.89 V, as the datasheet's electrical conditions
+       require.
      - startup bench rows ready_after_settled, ready_no_chatter,
        ready_in_power_down and ready_after_wake at every corner on both ramps; the
        conversion bench rows standby, wake_conversion and wake_recalibration; the

@@ -14,8 +14,10 @@ layout/madra_mdac.tcl and signed off on its own in signoff/madra_mdac.toml (DRC,
 extraction and a residue-gain row). The bias generator (madra_bias) is drawn by
 layout/madra_bias.tcl and signed off in signoff/madra_bias.toml (DRC, LVS, extraction
 and a start-up row). The bias generator has a power-down input ``pd`` and a ``ready``
-output that the logic waits for before it calibrates; the calibration is kept through a
-power-down, so the converter converts again after a wake-up without recalibrating.
+output that the logic waits for before it calibrates. ``ready`` can rise below 1.71 V on
+a slow (1 ms) supply ramp, so ``rst_n`` must stay low until vdd is in range. The
+calibration is kept through a power-down, so the converter converts again after a
+wake-up without recalibrating.
 Every bench that simulates either drawn block uses its extracted netlist; the other
 blocks (comparators, ladder, clock generator and the stage glue) are schematics. A
 real-number SystemVerilog model of the two stages, with parameters simulated at the
