@@ -78,20 +78,16 @@ input, and only then opens the bottom plates and the feedback of the amplifying 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit
-3cd71b1 with an empty HOME, on 2026-12-21; for its first 35 minutes it shared the
-machine with up to eight conversion runs outside CI, and then ran alone. `signoff run
-signoff/madra.toml` ended **SIGNOFF PASS** (37 of 37 spec items, 3 of 3 planted faults), `signoff run signoff/madra_mdac.toml` ended
-**SIGNOFF PASS** (DRC, LVS, extraction, the residue row and the layout fault) and
-`signoff run signoff/madra_bias.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction,
-the start-up row and its faults). The run took 5538 s of wall time on this machine's
-8 cores and 550.4 min of CPU, over the 150 minutes aimed at (listed in
-signoff/pending). Only SIGNOFF PASS is signed off. The clone sat outside the folder
-that holds the locked limits, so its lock check read N/A; `signoff lock` in the
-working tree printed LOCK PASS. Mismatch samples use signoff's fixed seeds. The
-commits after it change the documents and one test, tests/rtl/tb_start.sv, which now
-checks that idle sets the four controls that hold the stages; `python3 -m pytest -q
-tests` passed with it (377 tests) on commit 92c8045, and no fresh-clone CI run has been
-made since.
+b141e5a with an empty HOME, on 2026-12-22, alone on the machine. `signoff run
+signoff/madra.toml` ended **SIGNOFF PASS** (lock, 37 of 37 spec items, 3 of 3 planted
+faults), `signoff run signoff/madra_mdac.toml` ended **SIGNOFF PASS** (DRC, LVS,
+extraction, the residue row and the layout fault) and `signoff run
+signoff/madra_bias.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction, the start-up
+row and its faults); 377 unit tests passed. The run took 2061 s of wall time on this
+machine's 8 cores and 219.9 min of CPU, over the 150 minutes aimed at (listed in
+signoff/pending). Only SIGNOFF PASS is signed off. Mismatch samples use signoff's fixed
+seeds. Every row of the table is the same as in the run of commit 3cd71b1, the last
+commit to change a circuit or a bench.
 
 The stage core and the bias generator are simulated from their extracted netlists in
 every bench that lists them (the core in settling, loop, noise, edges, conversion and
