@@ -463,10 +463,10 @@ Results
 
 From the fresh-clone CI run of commit 3cd71b1 (2026-12-21), in which all three
 configurations ended SIGNOFF PASS. The fresh-clone CI run of commit b141e5a
-(2026-12-22) ended SIGNOFF PASS too and gave the same value for every signoff row.
-Core means the extracted stage core with the extracted bias generator and schematic
-neighbours; model means the real-number model with parameters from block simulations
-of the same corner.
+(2026-12-22) ended SIGNOFF PASS too and gave every figure of the table below at the
+rounding shown. Core means the extracted stage core with the extracted bias generator
+and schematic neighbours; model means the real-number model with parameters from block
+simulations of the same corner.
 
 .. list-table::
    :header-rows: 1

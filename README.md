@@ -86,8 +86,9 @@ signoff/madra_bias.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction, the start
 row and its faults); 377 unit tests passed. The run took 2061 s of wall time on this
 machine's 8 cores and 219.9 min of CPU, over the 150 minutes aimed at (listed in
 signoff/pending). Only SIGNOFF PASS is signed off. Mismatch samples use signoff's fixed
-seeds. Every row of the table is the same as in the run of commit 3cd71b1, the last
-commit to change a circuit or a bench.
+seeds. At the table's rounding, every row and every figure of the next paragraph is
+the same as in the run of commit 3cd71b1, the last commit to change a circuit or a
+bench.
 
 The stage core and the bias generator are simulated from their extracted netlists in
 every bench that lists them (the core in settling, loop, noise, edges, conversion and
