@@ -944,6 +944,17 @@ co-simulation, bridges, saved vectors and small parasitics (under 6 % each), and
 bench's schedule (the mismatch samples end after the twelfth code). CI's CPU time
 stays in ``signoff/pending`` with its best figure.
 
+The fresh-clone CI run of commit b141e5a, alone on the machine, used 219.9 min of CPU
+against 550.4 min for that of commit 3cd71b1, with the same figures and no circuit or
+bench changed between them. Its tt deck, run again by ngspice alone with ``.option
+acct`` and signoff's start-up file (2026-12-22), gave the same measures to the last
+digit, 115,731 time points (31,625 rejected), 473,249 Newton iterations and 1190 s of
+CPU, 844 s of it loading the models. That is 10.3 ms a time point, against 25 ms for
+the run of commit e292966 above, which shared the machine. The deck's work is measured
+by its time points, 1.18 times those of commit e292966; its CPU time also moves by
+about 2.5 times with the machine's load, and a CI run's CPU figure holds only for the
+load it ran under.
+
 Idle stages at a rail before the calibration
 --------------------------------------------
 
