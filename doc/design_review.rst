@@ -295,8 +295,9 @@ fault from the benches.
        after the twelfth code; the time-out leaves twice the run time. Not fixed:
        the bench now also waits for ``ready`` and converts after a power-down, and
        runs longer than before.
-     - The CI CPU time that ``.ci/run`` prints (219.9 min for the fresh-clone run of
-       commit b141e5a, alone on the machine, and 550.4 min for that of commit
+     - The CI CPU time that ``.ci/run`` prints (182.8 and 219.9 min for the
+       fresh-clone runs of commits e951053 and b141e5a, alone on the machine, and
+       550.4 min for that of commit
        3cd71b1, its first 35 minutes beside other runs); the tt decks of
        commits e292966 and 5b1685b run side by side with ngspice alone took 3490 and
        4310 s of CPU.

@@ -88,7 +88,9 @@ machine's 8 cores and 219.9 min of CPU, over the 150 minutes aimed at (listed in
 signoff/pending). Only SIGNOFF PASS is signed off. Mismatch samples use signoff's fixed
 seeds. At the table's rounding, every row and every figure of the next paragraph is
 the same as in the run of commit 3cd71b1, the last commit to change a circuit or a
-bench.
+bench. A second fresh-clone run, of commit e951053 (documents only since b141e5a),
+ended SIGNOFF PASS in all three configurations with the same conversion figures, in
+1717 s of wall time and 182.8 min of CPU.
 
 The stage core and the bias generator are simulated from their extracted netlists in
 every bench that lists them (the core in settling, loop, noise, edges, conversion and
